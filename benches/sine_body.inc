@@ -1,0 +1,78 @@
+* sar8 sine body: 64 coherent conversions of a -1 dBFS sine near Nyquist
+* The deck that includes this sets fs, the sample rate.
+
+.include $ROOT/spice/sar8.spice
+.model sar8_backend d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar8_backend.vvp"] delay=1p
+
+.param lsb=6.25m vcm=0.9 kref=1.019
+.param period={1/fs} thigh={0.25/fs} cycles=31 count=64
+.param amplitude={0.8*10**(-1/20)} fin={cycles*fs/count}
+.param tstop={20n+(count+2)*period+8n}
+
+* supplies and references
+vdd vdd 0 {vdd}
+vrefp refp_src 0 {0.8*kref}
+vrefm refm_src 0 {0.4*kref}
+vrefn refn_src 0 0
+rrefp refp_src refp 10
+rrefm refm_src refm 10
+rrefn refn_src refn 10
+
+* clock, 25% high, first rise at 20 ns
+vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p {thigh-100p} {period})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
+rrst rst_src rst_n 50
+vtsel1 tsel1 0 {vdd}
+vtsel0 tsel0 0 0
+
+* input
+vinp vsp 0 sin({vcm} {amplitude/2} {fin})
+vinn vsn 0 sin({vcm} {-amplitude/2} {fin})
+rinp vsp vinp 100
+rinn vsn vinn 100
+
+* comparator noise, an estimate
+* Transient devices are silent, so a seeded random source couples the comparator's
+* input-referred noise (from .noise of the comparator) onto both top plates.
+* Each side sees gain cnoise/(ctop+cnoise), and the value held at the sampling instant
+* is subtracted, so the source is scaled by 1/(2 sqrt(2) gain).
+.param noise_rms=0.6m ctop=1.25p cnoise=5f
+.param noise_source={noise_rms*(ctop+cnoise)/cnoise/(2*sqrt(2))}
+vnoise noise_p 0 dc 0 trrandom(2 0.5n 0 {noise_source} 0)
+enoise noise_n 0 noise_p 0 -1
+cnoisep noise_p xadc.topp {cnoise}
+cnoisen noise_n xadc.topn {cnoise}
+
+* converter and output load
+xadc vinp vinn refp refm refn clk tsel1 tsel0 rst_n
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ovr vdd 0 sar8
+cout7 dout7 0 10f
+cout6 dout6 0 10f
+cout5 dout5 0 10f
+cout4 dout4 0 10f
+cout3 dout3 0 10f
+cout2 dout2 0 10f
+cout1 dout1 0 10f
+cout0 dout0 0 10f
+covr ovr 0 10f
+
+.save v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
++ i(vdd) i(vrefp) i(vrefm) i(vrefn)
+.tran 0.1n {tstop}
+
+* power over the 64 conversion periods, references included
+.meas tran supply_avg avg i(vdd) from={20n+period} to={20n+(count+1)*period}
+.meas tran refp_avg avg i(vrefp) from={20n+period} to={20n+(count+1)*period}
+.meas tran refm_avg avg i(vrefm) from={20n+period} to={20n+(count+1)*period}
+.meas tran power_uw param='-1e6*(supply_avg*vdd+refp_avg*0.8*kref+refm_avg*0.4*kref)'
+
+.control
+set num_threads=1
+run
+
+linearize v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+set wr_singlescale
+set wr_vecnames
+wrdata sine_waves.txt v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+.endc

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -60 80 60 {}
+T {@symname} 0 -90 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}
+L 4 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=INP dir=in}
+T {INP} -75 -46 0 0 0.2 0.2 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=INN dir=in}
+T {INN} -75 -26 0 0 0.2 0.2 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=CKC dir=in}
+T {CKC} -75 -6 0 0 0.2 0.2 {}
+L 4 80 -40 100 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=DP dir=out}
+T {DP} 75 -46 0 1 0.2 0.2 {}
+L 4 80 -20 100 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=DM dir=out}
+T {DM} 75 -26 0 1 0.2 0.2 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VALID dir=out}
+T {VALID} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=VDD dir=inout}
+T {VDD} 75 14 0 1 0.2 0.2 {}
+L 4 80 40 100 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
+T {VSS} 75 34 0 1 0.2 0.2 {}

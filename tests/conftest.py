@@ -1,0 +1,6 @@
+"""sar8 measurement tests."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
