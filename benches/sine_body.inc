@@ -34,15 +34,18 @@ rinn vsn vinn 100
 
 * comparator noise, an estimate
 * Transient devices are silent, so a seeded random source couples the comparator's
-* input-referred noise (from .noise of the comparator) onto both top plates.
-* Each side sees gain cnoise/(ctop+cnoise), and the value held at the sampling instant
-* is subtracted, so the source is scaled by 1/(2 sqrt(2) gain).
-.param noise_rms=0.6m ctop=1.25p cnoise=5f
+* input-referred noise (from .noise of the comparator's input stage) onto both top plates.
+* Each side sees gain cnoise/(ctop+cnoise), and the value held at the sampling instant is
+* subtracted, so the source is scaled by 1/(2 sqrt(2) gain). The 1 kohm resistors round
+* the source's steps, and the 0.137 ns delay keeps its breakpoints off the clock's. 0.57 mV is the largest corner estimate (fast), used at every corner.
+.param noise_rms=0.57m ctop=1.21p cnoise=5f
 .param noise_source={noise_rms*(ctop+cnoise)/cnoise/(2*sqrt(2))}
-vnoise noise_p 0 dc 0 trrandom(2 0.5n 0 {noise_source} 0)
+vnoise noise_p 0 dc 0 trrandom(2 0.5n 0.137n {noise_source} 0)
 enoise noise_n 0 noise_p 0 -1
-cnoisep noise_p xadc.topp {cnoise}
-cnoisen noise_n xadc.topn {cnoise}
+rnoisep noise_p noise_pr 1k
+rnoisen noise_n noise_nr 1k
+cnoisep noise_pr xadc.topp {cnoise}
+cnoisen noise_nr xadc.topn {cnoise}
 
 * converter and output load
 xadc vinp vinn refp refm refn clk tsel1 tsel0 rst_n

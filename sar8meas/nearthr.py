@@ -1,23 +1,25 @@
 """Figures of the near-threshold bench."""
 
-import argparse
 import os
-import sys
 
 import numpy as np
 
 from . import MeasurementError
 from .conversions import WAVE_COLUMNS, read_conversions
-from .waves import bench_path, read_table
+from .waves import read_table
 
-SHORTEST = [
-    "nearthr_shortest_mid_below.txt",
-    "nearthr_shortest_mid_above.txt",
-    "nearthr_shortest_quarter_below.txt",
-    "nearthr_shortest_quarter_above.txt",
+MID, QUARTER, FLAG_EDGE = 0, 1, 2
+LABELS = {MID: "mid-scale threshold", QUARTER: "quarter-scale threshold", FLAG_EDGE: "flag 7 edge, nominal timer"}
+
+# Final conversions: name, bracket, side (0 low, 1 high), TSEL1 (0 shortest, 1 nominal)
+FINALS = [
+    ("shortest_mid_below", MID, 0, 0),
+    ("shortest_mid_above", MID, 1, 0),
+    ("shortest_quarter_below", QUARTER, 0, 0),
+    ("shortest_quarter_above", QUARTER, 1, 0),
+    ("nominal_flag_inside", FLAG_EDGE, 0, 1),
+    ("nominal_flag_outside", FLAG_EDGE, 1, 1),
 ]
-NOMINAL = ["nearthr_nominal_inside.txt", "nearthr_nominal_outside.txt"]
-LABELS = {0: "mid-scale threshold", 1: "quarter-scale threshold", 2: "flag 7 edge at the nominal timer"}
 
 # The back end leaves reset at the second CLK rise, so the sample at the third falling edge
 # is the first that reaches DOUT.
@@ -25,7 +27,7 @@ SAMPLE = 2
 
 
 def read_brackets(path):
-    """Return the search brackets by label and the count of search failures."""
+    """Return the search brackets by label and the count of failed search steps."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
     brackets, failures = {}, None
@@ -44,7 +46,7 @@ def read_brackets(path):
             raise MeasurementError(f"{path}:{number}: not a bracket line: {line.strip()}") from None
     if failures is None:
         raise MeasurementError(f"{path}: no failures line, the search did not finish")
-    if sorted(brackets) != [0, 1, 2]:
+    if sorted(brackets) != [MID, QUARTER, FLAG_EDGE]:
         raise MeasurementError(f"{path}: brackets {sorted(brackets)} found, 0, 1 and 2 expected")
     for label, (low, high) in brackets.items():
         if not high >= low:
@@ -52,44 +54,25 @@ def read_brackets(path):
     return brackets, failures
 
 
-def final_conversion(path, vdd):
-    """Return code, OVR and ideal code of a final conversion."""
-    result = read_conversions(read_table(path, WAVE_COLUMNS), vdd, SAMPLE, 1)
-    return int(result["code"][0]), int(result["ovr"][0]), int(result["ideal"][0])
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vdd", type=float, default=None, help="supply (default: SIGNOFF_VDD)")
-    parser.add_argument("--run", default=None, help="run folder (default: SIGNOFF_DIR)")
-    args = parser.parse_args(argv)
-    where = (lambda name: os.path.join(args.run, name)) if args.run else bench_path
-    try:
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        brackets, failures = read_brackets(where("nearthr_brackets.txt"))
-        if failures:
-            raise MeasurementError(f"{failures} steps of the search failed")
-        errors, missed = [], 0
-        for name in SHORTEST:
-            code, ovr, ideal = final_conversion(where(name), vdd)
-            errors.append(abs(code - ideal))
+def figures(brackets, waves, vdd):
+    """Return report lines and the figures (bracket, missed flags, worst error) of the finals."""
+    if len(waves) != len(FINALS):
+        raise MeasurementError(f"{len(waves)} final conversions, {len(FINALS)} expected")
+    lines, errors, missed = [], [], 0
+    for (name, label, side, tsel1), path in zip(FINALS, waves):
+        result = read_conversions(read_table(path, WAVE_COLUMNS), vdd, SAMPLE, 1)
+        code, ovr, ideal = int(result["code"][0]), int(result["ovr"][0]), int(result["ideal"][0])
+        errors.append(abs(code - ideal))
+        if tsel1 == 0:
             missed += ovr == 0
-            print(f"nearthr: {name}: code {code}, ideal {ideal}, OVR {ovr}")
-        for name in NOMINAL:
-            code, ovr, ideal = final_conversion(where(name), vdd)
-            errors.append(abs(code - ideal))
-            print(f"nearthr: {name}: code {code}, ideal {ideal}, OVR {ovr}")
-    except (MeasurementError, KeyError, ValueError) as error:
-        print(f"nearthr: {error}", file=sys.stderr)
-        return 1
+        vd = brackets[label][side]
+        lines.append(f"{name}: input {vd * 1e6:+.3f} uV, code {code}, ideal {ideal}, OVR {ovr}")
     for label, (low, high) in sorted(brackets.items()):
-        print(f"nearthr: {LABELS[label]} in [{low * 1e6:+.3f}, {high * 1e6:+.3f}] uV")
-    widths = [brackets[label][1] - brackets[label][0] for label in (0, 1)]
-    print(f"bracket_uv = {np.max(widths) * 1e6:.4f}")
-    print(f"missed_flags = {missed:d}")
-    print(f"max_error_lsb = {max(errors):d}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+        lines.append(f"{LABELS[label]} in [{low * 1e6:+.3f}, {high * 1e6:+.3f}] uV")
+    width = max(brackets[MID][1] - brackets[MID][0], brackets[QUARTER][1] - brackets[QUARTER][0])
+    values = [
+        ("bracket_uv", f"{width * 1e6:.4f}"),
+        ("missed_flags", f"{missed:d}"),
+        ("max_error_lsb", f"{int(np.max(errors)):d}"),
+    ]
+    return lines, values

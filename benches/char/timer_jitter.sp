@@ -31,7 +31,7 @@ xprecharge copy_ramp vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29
 cwfoot copy_foot vss 1f
 
 * ramp hold, 1 ohm noiseless sense, so v(copy_ramp) reads the discharge current noise
-vhold hold 0 {vdd}
+vhold hold 0 dc {vdd} ac 1
 rsense hold copy_ramp 1 noisy=0
 
 * detect threshold, the trip point of the ramp inverter

@@ -1,0 +1,81 @@
+"""sar8 near-threshold bench."""
+
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from sar8meas import MeasurementError  # noqa: E402
+from sar8meas.nearthr import FINALS, figures, read_brackets  # noqa: E402
+
+
+def compose(title, header, netlist, params, parts):
+    """Return a deck: title, models and cells, parameters, then the bench parts."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".param {params}"]
+    for part in parts:
+        lines.append(open(os.path.join(ROOT, "benches", part)).read().replace("$ROOT", ROOT))
+    lines.append(".end\n")
+    return "\n".join(lines)
+
+
+def run_deck(folder, name, text):
+    """Run one deck in a folder of its own and return that folder."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or "rror" in open(log).read():
+        raise MeasurementError(f"{name}: ngspice failed, see {log}")
+    return folder
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"nearthr: signoff environment missing: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        # Search the thresholds and the flag edge in one session
+        print("nearthr: searching")
+        search = compose("sar8 near-threshold search", header, netlist, "vd=0 tsel1v=0 tsel0v=0",
+                         ["nearthr_circuit.inc", "nearthr_search.inc"])
+        run_deck(folder, "search", search)
+        brackets, failures = read_brackets(os.path.join(folder, "nearthr_brackets.txt"))
+        if failures:
+            raise MeasurementError(f"{failures} steps of the search failed, see search.log")
+
+        # Convert once on each side of each bracket, two decks at a time
+        def convert(final):
+            name, label, side, tsel1 = final
+            vd = brackets[label][side]
+            params = f"vd={vd:.12e} tsel1v={vdd * tsel1:.3f} tsel0v=0"
+            deck = compose(f"sar8 near-threshold conversion {name}", header, netlist, params,
+                           ["nearthr_circuit.inc", "nearthr_convert.inc"])
+            return run_deck(os.path.join(folder, name), name, deck)
+
+        print(f"nearthr: converting at {len(FINALS)} inputs")
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = list(pool.map(convert, FINALS))
+        lines, values = figures(brackets, [os.path.join(run, "nearthr_waves.txt") for run in runs], vdd)
+    except MeasurementError as error:
+        print(f"nearthr: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(f"nearthr: {line}")
+    for name, value in values:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+* sar8 near-threshold circuit
+
+.include $ROOT/spice/sar8.spice
+.model sar8_backend d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar8_backend.vvp"] delay=1p
+
+.param vcm=0.9 kref=1.019
+
+* supplies and references
+vdd vdd 0 {vdd}
+vrefp refp_src 0 {0.8*kref}
+vrefm refm_src 0 {0.4*kref}
+vrefn refn_src 0 0
+rrefp refp_src refp 10
+rrefm refm_src refm 10
+rrefn refn_src refn 10
+
+* clock high from the start, 16 MS/s
+* The operating point tracks the input, so the first sample can fall at 1.5 ns.
+vclk clk_src 0 pulse({vdd} 0 1.5n 100p 100p 46.8n 62.5n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rrst rst_src rst_n 50
+
+* timer setting and input
+vtsel1 tsel1 0 dc {tsel1v}
+vtsel0 tsel0 0 dc {tsel0v}
+vinp vsp 0 dc {vcm+vd/2}
+vinn vsn 0 dc {vcm-vd/2}
+rinp vsp vinp 100
+rinn vsn vinn 100
+
+* converter and output load
+xadc vinp vinn refp refm refn clk tsel1 tsel0 rst_n
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ovr vdd 0 sar8
+cout7 dout7 0 10f
+cout6 dout6 0 10f
+cout5 dout5 0 10f
+cout4 dout4 0 10f
+cout3 dout3 0 10f
+cout2 dout2 0 10f
+cout1 dout1 0 10f
+cout0 dout0 0 10f
+covr ovr 0 10f
+
