@@ -1,4 +1,5 @@
 // sar8 back end
+`timescale 1ns / 1ps
 
 module sar8_backend (
   input  logic       clk,
