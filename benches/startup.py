@@ -16,7 +16,8 @@ DECK = """* sar8 start-up run: {name}
 .include {netlist}
 .include {root}/spice/sar8.spice
 .model sar8_backend d_cosim simulation="ivlng" sim_args=["{root}/build/sar8_backend.vvp"] delay=1p
-.param lsb=6.25m vcm=0.9 kref=1.019 vd={{({code}-127.5)*lsb}}
+.param lsb=6.25m vcm=0.9 kref=1.026 vd={{({code}-127.5)*lsb}}
+.options xtrtol=7 klu
 
 vsupply vdd 0 {supply}
 vrefp refp_src 0 {{0.8*kref}}
@@ -81,7 +82,7 @@ LATCH_RESET = ".ic v(xadc.xcomp.q)=0 v(xadc.xcomp.qb)={vdd} v(xadc.dp)=0 v(xadc.
 # Starts: supply, clock, release of RST_N, input code and forced state
 RAMP = "pwl(0 0 1u {vdd})"
 STARTS = [
-    dict(name="zero", supply=RAMP, clock_start="20n", release="1.02u", release_end="1.0201u",
+    dict(name="zero", supply=RAMP, clock_start="20n", release="1.05u", release_end="1.0501u",
          stop="1.66u", code=83, forced="* zero state"),
     dict(name="flags_rails", supply="{vdd}", clock_start="20n", release="5n", release_end="5.1n",
          stop="530n", code=173, forced="\n".join([FLAGS_SET, BOTH_RAILS, LATCH_SET])),

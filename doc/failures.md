@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while the sar8 was built, with its cause and its fix.
+
+## Comparator regeneration too slow at the slow corner
+
+The first StrongARM, with ordinary cross-coupled devices, regenerated with a time constant of 214 ps at the slow corner, because its balanced point sat at 0.73 V with about 4 uA flowing. The cross-coupled pairs are now LVT devices, which bring the slow-corner time constant to 39 ps (benches/char/comparator.sp).
+
+## Hysteresis from the SR latch
+
+An SR latch of NAND gates tied straight to the StrongARM outputs loaded them according to the held state and gave about 3 mV of hysteresis. The SR latch is now a NOR latch fed through inverters, so the StrongARM outputs see the same load in either state.
+
+## Comparator noise deck found no balanced operating point
+
+The first noise deck ran .noise on the clocked comparator, whose DC operating point always sits latched, so the deck printed no figure. The estimate now comes from a copy of the input stage biased in its integration state (benches/char/comparator_noise.sp).
+
+## Flag 7 set by the stand-in timer
+
+A whole-converter run with a stand-in timer of about 0.5 ns gave 0x80 with OVR for every input, because flag 7 was set in every conversion. The sar_timer cell sets its shortest delay from the comparator's own decision time, above t(64 LSB) at every corner.
+
+## Wrong full-scale codes from the reference factor
+
+With kref = 1.03, the convert bench read 247 for the centre of code 248 and 9 for code 8, because the DAC steps were about 0.5% too large.
+
+## d_cosim runs only the first analysis of an ngspice session
+
+A near-threshold deck that searched with alter and tran in one session lost the back end after the first analysis (Icarus reported 0 inputs and 0 outputs), so DOUT stayed undefined. The search now reads the raw latches in one session, and each full conversion runs as a deck of its own.
+
+## Random steps stopped the sine bench
+
+The seeded noise source of the sine bench stepped at the same instant as the release of RST_N, and ngspice stopped with a time step too small. The source now steps 0.137 ns off the clock's breakpoints, through 1 kohm.
+
+## Comparisons in control-language assignments
+
+A `let x = (a > b)` line in a search deck wrote a file named after b, because ngspice takes `>` in a command as a redirection. The search decks use `gt`, `lt`, `ge` and `ne`.
+
+## Release of RST_N on a CLK edge in the start-up bench
+
+The start-up bench released RST_N at 1.02 us, which is also a rising edge of CLK. The back end took the release before that edge, one edge earlier than the bench counted, so the bench read a real code where it expected 0x80 and called it wrong. The bench now releases RST_N in the middle of a window, at 1.05 us. A release next to an edge is tested on the logic alone in the reset test.
+
+## Gain error from a low reference factor
+
+With kref = 1.019, the value of 1 + Cp/Ctot that the CDAC alone gives with a 5 fF comparator estimate, the convert bench read one code outward for every level beyond 70 LSB from mid-scale. The comparator's input pair adds more top-plate capacitance than that estimate. The gain of the typical convert run puts Cp/Ctot at 2.6%, so kref is now 1.026, and the 17 levels convert with no error at typical.
