@@ -300,3 +300,4 @@ echo tout_fall_delay_ps = $&toutfallps
 echo s7_return_delay_ns = $&s7risens
 quit 0
 .endc
+.end

@@ -18,9 +18,9 @@ rrefp refp_src refp 10
 rrefm refm_src refm 10
 rrefn refn_src refn 10
 
-* clock high from the start, 16 MS/s
-* The operating point tracks the input, so the first sample can fall at 1.5 ns.
-vclk clk_src 0 pulse({vdd} 0 1.5n 100p 100p 46.8n 62.5n)
+* clock at 16 MS/s, first rise at 2 ns and first sample at 12.1 ns
+* CLK starts low so that the bootstrap capacitors charge before the first track phase.
+vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 9.9n 62.5n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
 rrst rst_src rst_n 50

@@ -5,7 +5,7 @@
 * reads raw latches alone; full conversions run as decks of their own.
 .options vntol=1e-9 reltol=1e-4
 .save v(vdd) v(xadc.bp7) v(xadc.bm7) v(xadc.bp6) v(xadc.bm6) v(xadc.f7)
-.tran 0.05n 6n
+.tran 0.05n 16.6n
 
 .control
 set num_threads=1
@@ -49,10 +49,10 @@ let threshold = 0
 while threshold lt 2
   if threshold eq 0
     let ideal = 0
-    let stop = 6e-9
+    let stop = 16.6e-9
   else
     let ideal = -64 * lsb
-    let stop = 9.5e-9
+    let stop = 20e-9
   end
 
   * bisection steered by the raw decision, ends of the range first
@@ -162,7 +162,7 @@ while step lt iterations + 6
     let vn = vcm - vd / 2
     alter vinp dc = $&vp
     alter vinn dc = $&vn
-    tran 0.05n 6n
+    tran 0.05n 16.6n
     let last = length(time) - 1
     let flagged = v(xadc.f7)[last] gt vhalf
     if step eq -2

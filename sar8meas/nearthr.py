@@ -21,9 +21,9 @@ FINALS = [
     ("nominal_flag_outside", FLAG_EDGE, 1, 1),
 ]
 
-# The back end leaves reset at the second CLK rise, so the sample at the third falling edge
+# The back end leaves reset at the second CLK rise, so the sample at the second falling edge
 # is the first that reaches DOUT.
-SAMPLE = 2
+SAMPLE = 1
 
 
 def read_brackets(path):

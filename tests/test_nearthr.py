@@ -13,12 +13,12 @@ BRACKETS = {0: (-0.4e-6, 0.3e-6), 1: (-0.40001, -0.4000093), 2: (12e-6, 12.8e-6)
 
 
 def finals(tmp_path, results):
-    """Write one waveform per final conversion, the third sample showing (code, ovr)."""
+    """Write one waveform per final conversion, the second sample showing (code, ovr)."""
     paths = []
     for (name, label, side, _), (code, ovr) in zip(FINALS, results):
         vd = BRACKETS[label][side]
         path = tmp_path / f"{name}.txt"
-        synthetic_waves(path, [vd] * 3, [128, 128, code], [1, 1, ovr])
+        synthetic_waves(path, [vd] * 3, [128, code, 128], [1, ovr, 1])
         paths.append(str(path))
     return paths
 
