@@ -67,7 +67,7 @@ cout0 dout0 0 10f
 covr ovr 0 10f
 
 .save v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
-.tran 0.1n 1215n
+.tran 0.5n 1215n
 
 .control
 set num_threads=1

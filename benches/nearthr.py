@@ -9,14 +9,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from sar8meas import MeasurementError  # noqa: E402
-from sar8meas.nearthr import FINALS, figures, read_brackets  # noqa: E402
+from sar8meas.nearthr import FINALS, TIGHT, TIGHT_OPTIONS, figures, read_brackets  # noqa: E402
 
 
-def compose(title, header, netlist, params, parts):
-    """Return a deck: title, models and cells, parameters, then the bench parts."""
+def compose(title, header, netlist, params, parts, options=None):
+    """Return a deck: title, models and cells, parameters, the bench parts, then any options."""
     lines = [f"* {title}", f".include {header}", f".include {netlist}", f".param {params}"]
     for part in parts:
         lines.append(open(os.path.join(ROOT, "benches", part)).read().replace("$ROOT", ROOT))
+    if options:
+        lines.append(f".options {options}")
     lines.append(".end\n")
     return "\n".join(lines)
 
@@ -55,18 +57,19 @@ def main():
             raise MeasurementError(f"{failures} steps of the search failed, see search.log")
 
         # Convert once on each side of each bracket, two decks at a time
-        def convert(final):
+        def convert(final, options=None):
             name, label, side, tsel1 = final
             vd = brackets[label][side]
             params = f"vd={vd:.12e} tsel1v={vdd * tsel1:.3f} tsel0v=0"
             deck = compose(f"sar8 near-threshold conversion {name}", header, netlist, params,
-                           ["nearthr_circuit.inc", "nearthr_convert.inc"])
-            return run_deck(os.path.join(folder, name), name, deck)
+                           ["nearthr_circuit.inc", "nearthr_convert.inc"], options)
+            return os.path.join(run_deck(os.path.join(folder, name), name, deck), "nearthr_waves.txt")
 
-        print(f"nearthr: converting at {len(FINALS)} inputs")
+        print(f"nearthr: converting at {len(FINALS)} inputs, and {len(TIGHT)} again at tighter tolerances")
         with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = list(pool.map(convert, FINALS))
-        lines, values = figures(brackets, [os.path.join(run, "nearthr_waves.txt") for run in runs], vdd)
+            waves = list(pool.map(convert, FINALS))
+            tight = list(pool.map(lambda final: convert(final, TIGHT_OPTIONS), TIGHT))
+        lines, values = figures(brackets, waves, vdd, tight)
     except MeasurementError as error:
         print(f"nearthr: {error}", file=sys.stderr)
         return 1

@@ -40,11 +40,13 @@ rinn vsn vinn 100
 * Transient devices are silent, so a seeded random source couples the comparator's
 * input-referred noise (from .noise of the comparator's input stage) onto both top plates.
 * Each side sees gain cnoise/(ctop+cnoise), and the value held at the sampling instant is
-* subtracted, so the source is scaled by 1/(2 sqrt(2) gain). The 1 kohm resistors round
-* the source's steps, and the 0.137 ns delay keeps its breakpoints off the clock's. 0.57 mV is the largest corner estimate (fast), used at every corner.
+* subtracted, so the source is scaled by 1/(2 sqrt(2) gain). It steps every 1 ns, about
+* once a decision. The 1 kohm resistors round its steps, and its 0.137 ns delay keeps its
+* breakpoints off the clock's. 0.57 mV, the largest corner estimate (fast), is used at
+* every corner.
 .param noise_rms=0.57m ctop=1.21p cnoise=5f
 .param noise_source={noise_rms*(ctop+cnoise)/cnoise/(2*sqrt(2))}
-vnoise noise_p 0 dc 0 trrandom(2 0.5n 0.137n {noise_source} 0)
+vnoise noise_p 0 dc 0 trrandom(2 1n 0.137n {noise_source} 0)
 enoise noise_n 0 noise_p 0 -1
 rnoisep noise_p noise_pr 1k
 rnoisen noise_n noise_nr 1k
@@ -64,19 +66,38 @@ cout1 dout1 0 10f
 cout0 dout0 0 10f
 covr ovr 0 10f
 
-.save v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+.save v(vdd) v(refp_src) v(refm_src) v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
 + i(vdd) i(vrefp) i(vrefm) i(vrefn)
-.tran 0.1n {tstop}
-
-* power over the 64 conversion periods, references included
-.meas tran supply_avg avg i(vdd) from={20n+period} to={20n+(count+1)*period}
-.meas tran refp_avg avg i(vrefp) from={20n+period} to={20n+(count+1)*period}
-.meas tran refm_avg avg i(vrefm) from={20n+period} to={20n+(count+1)*period}
-.meas tran power_uw param='-1e6*(supply_avg*vdd+refp_avg*0.8*kref+refm_avg*0.4*kref)'
+.tran 0.5n {tstop}
 
 .control
 set num_threads=1
+
+* Every measure starts at -1, so a failed one is caught below.
+let t_begin = -1
+let t_end = -1
+let supply_avg = -1
+let refp_avg = -1
+let refm_avg = -1
 run
+
+* power over the 64 conversion periods, references included
+let vhalf = v(vdd)[0] / 2
+meas tran t_begin when v(clk)=$&vhalf rise=2
+meas tran t_end when v(clk)=$&vhalf rise=66
+if t_begin gt 0
+  if t_end gt t_begin
+    meas tran supply_avg avg i(vdd) from=$&t_begin to=$&t_end
+    meas tran refp_avg avg i(vrefp) from=$&t_begin to=$&t_end
+    meas tran refm_avg avg i(vrefm) from=$&t_begin to=$&t_end
+    let supply_power = -supply_avg * v(vdd)[0]
+    let reference_power = -refp_avg * v(refp_src)[0] - refm_avg * v(refm_src)[0]
+    if supply_power gt 0
+      let power_uw = (supply_power + reference_power) * 1e6
+      echo "power_uw = $&power_uw"
+    end
+  end
+end
 
 linearize v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
 set wr_singlescale

@@ -22,12 +22,12 @@ C {devices/lab_pin.sym} 440 30 0 1 {name=l6 lab=CKB}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l7 lab=VDD}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=VDD}
 T {CKC load under 5 fF} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MNCK2 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MNCK2 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l9 lab=CKB}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l10 lab=CKD}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=VSS}
-T {drives ramp switches} 680 50 0 0 0.2 0.2 {}
+T {TOUT clear under 0.3 ns} 680 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MPCK2 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l13 lab=CKB}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l14 lab=CKD}
@@ -94,42 +94,42 @@ C {devices/lab_pin.sym} 440 670 0 1 {name=l54 lab=ENC}
 C {devices/lab_pin.sym} 440 610 0 1 {name=l55 lab=ENC_S}
 C {devices/lab_pin.sym} 440 640 0 1 {name=l56 lab=VDD}
 T {on only for 00} 260 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=MPRE L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 640 0 0 {name=MPRE L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 640 0 0 {name=l57 lab=CKD}
 C {devices/lab_pin.sym} 860 670 0 1 {name=l58 lab=RAMP}
 C {devices/lab_pin.sym} 860 610 0 1 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 860 640 0 1 {name=l60 lab=VDD}
-T {fast precharge at reset} 680 690 0 0 0.2 0.2 {}
+T {full precharge in 0.8 ns} 680 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 640 0 0 {name=MSW L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 640 0 0 {name=l61 lab=CKD}
 C {devices/lab_pin.sym} 1280 610 0 1 {name=l62 lab=FOOT}
 C {devices/lab_pin.sym} 1280 670 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1280 640 0 1 {name=l64 lab=VSS}
 T {switch, small drop} 1100 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 640 0 0 {name=MSTV0 L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 640 0 0 {name=MSTV0 L=1 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1660 640 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1700 610 0 1 {name=l66 lab=RAMP}
 C {devices/lab_pin.sym} 1700 670 0 1 {name=l67 lab=FOOT}
 C {devices/lab_pin.sym} 1700 640 0 1 {name=l68 lab=VSS}
-T {always on, longest delay} 1520 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 640 0 0 {name=MSTVA L=1 W=0.74 nf=1 mult=1 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 nrd=0.3919 nrs=0.3919 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {always on, 11 at 1.5x nominal} 1520 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 640 0 0 {name=MSTVA L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 640 0 0 {name=l69 lab=ENA}
 C {devices/lab_pin.sym} 2120 610 0 1 {name=l70 lab=RAMP}
 C {devices/lab_pin.sym} 2120 670 0 1 {name=l71 lab=FOOT}
 C {devices/lab_pin.sym} 2120 640 0 1 {name=l72 lab=VSS}
-T {step to nominal} 1940 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MSTVB L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {step to nominal, 1 LSB + 0.4 ns} 1940 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MSTVB L=1 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.4462 nrs=0.4462 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l73 lab=ENB}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l74 lab=RAMP}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l75 lab=FOOT}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l76 lab=VSS}
-T {step to 01} -160 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 960 0 0 {name=MSTVC L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {step to 01, midway} -160 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 960 0 0 {name=MSTVC L=1 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.2231 nrs=0.2231 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 400 960 0 0 {name=l77 lab=ENC}
 C {devices/lab_pin.sym} 440 930 0 1 {name=l78 lab=RAMP}
 C {devices/lab_pin.sym} 440 990 0 1 {name=l79 lab=FOOT}
 C {devices/lab_pin.sym} 440 960 0 1 {name=l80 lab=VSS}
-T {step to shortest} 260 1010 0 0 0.2 0.2 {}
+T {step to 00, 64 LSB + 0.15 ns} 260 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 960 0 0 {name=CRAMP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 930 0 1 {name=l81 lab=RAMP}
 C {devices/lab_pin.sym} 840 990 0 1 {name=l82 lab=VSS}
@@ -164,12 +164,12 @@ C {devices/lab_pin.sym} 440 1310 0 1 {name=l100 lab=TN}
 C {devices/lab_pin.sym} 440 1250 0 1 {name=l101 lab=VDD}
 C {devices/lab_pin.sym} 440 1280 0 1 {name=l102 lab=VDD}
 T {AND with CKC} 260 1330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1280 0 0 {name=MPOB L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1280 0 0 {name=MPOB L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1280 0 0 {name=l103 lab=CKD}
 C {devices/lab_pin.sym} 860 1310 0 1 {name=l104 lab=TN}
 C {devices/lab_pin.sym} 860 1250 0 1 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 860 1280 0 1 {name=l106 lab=VDD}
-T {AND with CKC} 680 1330 0 0 0.2 0.2 {}
+T {TOUT clear under 0.3 ns} 680 1330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1280 0 0 {name=MNOUT L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 1280 0 0 {name=l107 lab=TN}
 C {devices/lab_pin.sym} 1280 1250 0 1 {name=l108 lab=TOUT}

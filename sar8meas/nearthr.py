@@ -21,13 +21,20 @@ FINALS = [
     ("nominal_flag_outside", FLAG_EDGE, 1, 1),
 ]
 
+# The mid-scale pair again, with vntol and reltol 10 times tighter
+TIGHT = [("tight_mid_below", MID, 0, 0), ("tight_mid_above", MID, 1, 0)]
+TIGHT_OPTIONS = "vntol=1e-10 reltol=1e-5"
+
 # The back end leaves reset at the second CLK rise, so the sample at the second falling edge
 # is the first that reaches DOUT.
 SAMPLE = 1
 
 
 def read_brackets(path):
-    """Return the search brackets by label and the count of failed search steps."""
+    """Return the search brackets by label and the count of failed search steps.
+
+    Each bracket line holds its label, the ideal threshold and both ends less that threshold.
+    """
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
     brackets, failures = {}, None
@@ -38,8 +45,9 @@ def read_brackets(path):
         try:
             if fields[0] == "failures" and len(fields) == 2:
                 failures = int(float(fields[1]))
-            elif len(fields) == 3:
-                brackets[int(float(fields[0]))] = (float(fields[1]), float(fields[2]))
+            elif len(fields) == 4:
+                ideal = float(fields[1])
+                brackets[int(float(fields[0]))] = (ideal + float(fields[2]), ideal + float(fields[3]))
             else:
                 raise ValueError
         except ValueError:
@@ -54,19 +62,33 @@ def read_brackets(path):
     return brackets, failures
 
 
-def figures(brackets, waves, vdd):
-    """Return report lines and the figures (bracket, missed flags, worst error) of the finals."""
+def final_result(path, vdd):
+    """Return code, OVR and ideal code of a final conversion."""
+    result = read_conversions(read_table(path, WAVE_COLUMNS), vdd, SAMPLE, 1)
+    return int(result["code"][0]), int(result["ovr"][0]), int(result["ideal"][0])
+
+
+def figures(brackets, waves, vdd, tight_waves=()):
+    """Return report lines and the figures (bracket, missed flags, worst error) of the finals.
+
+    A conversion repeated at tighter tolerances must give the same code and OVR.
+    """
     if len(waves) != len(FINALS):
         raise MeasurementError(f"{len(waves)} final conversions, {len(FINALS)} expected")
-    lines, errors, missed = [], [], 0
+    lines, errors, missed, results = [], [], 0, {}
     for (name, label, side, tsel1), path in zip(FINALS, waves):
-        result = read_conversions(read_table(path, WAVE_COLUMNS), vdd, SAMPLE, 1)
-        code, ovr, ideal = int(result["code"][0]), int(result["ovr"][0]), int(result["ideal"][0])
+        code, ovr, ideal = final_result(path, vdd)
+        results[(label, side, tsel1)] = (code, ovr)
         errors.append(abs(code - ideal))
         if tsel1 == 0:
             missed += ovr == 0
         vd = brackets[label][side]
         lines.append(f"{name}: input {vd * 1e6:+.3f} uV, code {code}, ideal {ideal}, OVR {ovr}")
+    for (name, label, side, tsel1), path in zip(TIGHT, tight_waves):
+        code, ovr, _ = final_result(path, vdd)
+        lines.append(f"{name}: code {code}, OVR {ovr}")
+        if (code, ovr) != results[(label, side, tsel1)]:
+            raise MeasurementError(f"{name}: code or OVR moved when the tolerances were tightened")
     for label, (low, high) in sorted(brackets.items()):
         lines.append(f"{LABELS[label]} in [{low * 1e6:+.3f}, {high * 1e6:+.3f}] uV")
     width = max(brackets[MID][1] - brackets[MID][0], brackets[QUARTER][1] - brackets[QUARTER][0])

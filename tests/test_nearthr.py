@@ -79,3 +79,36 @@ def test_missing_bracket_file_fails(tmp_path):
 def test_final_count_checked(tmp_path):
     with pytest.raises(MeasurementError):
         figures(BRACKETS, [], 1.8)
+
+
+def test_tight_repeat_that_agrees(tmp_path):
+    from sar8meas.nearthr import TIGHT
+
+    paths = finals(tmp_path, [(128, 1), (128, 1), (64, 1), (64, 1), (128, 1), (128, 0)])
+    tight = []
+    for (name, label, side, _), (code, ovr) in zip(TIGHT, [(128, 1), (128, 1)]):
+        path = tmp_path / f"{name}.txt"
+        synthetic_waves(path, [BRACKETS[label][side]] * 3, [128, code, 128], [1, ovr, 1])
+        tight.append(str(path))
+    assert values(figures(BRACKETS, paths, 1.8, tight))["missed_flags"] == "0"
+
+
+@pytest.mark.parametrize("moved", [0, 1])
+def test_tight_repeat_that_moves_fails(tmp_path, moved):
+    from sar8meas.nearthr import TIGHT
+
+    paths = finals(tmp_path, [(128, 1), (128, 1), (64, 1), (64, 1), (128, 1), (128, 0)])
+    tight = []
+    for index, (name, label, side, _) in enumerate(TIGHT):
+        code, ovr = (127, 0) if index == moved else (128, 1)
+        path = tmp_path / f"{name}.txt"
+        synthetic_waves(path, [BRACKETS[label][side]] * 3, [128, code, 128], [1, ovr, 1])
+        tight.append(str(path))
+    with pytest.raises(MeasurementError, match="moved"):
+        figures(BRACKETS, paths, 1.8, tight)
+
+
+def test_quarter_bracket_keeps_its_width():
+    brackets, _ = read_brackets(os.path.join(CASES, "nearthr_brackets.txt"))
+    assert brackets[1][0] == pytest.approx(-0.4 - 3.8147e-07, abs=1e-12)
+    assert brackets[1][1] - brackets[1][0] == pytest.approx(0.76294e-6, rel=1e-4)

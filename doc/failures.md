@@ -41,3 +41,11 @@ The start-up bench released RST_N at 1.02 us, which is also a rising edge of CLK
 ## Gain error from a low reference factor
 
 With kref = 1.019, the value of 1 + Cp/Ctot that the CDAC alone gives with a 5 fF comparator estimate, the convert bench read one code outward for every level beyond 70 LSB from mid-scale. The comparator's input pair adds more top-plate capacitance than that estimate. The gain of the typical convert run puts Cp/Ctot at 2.6%, so kref is now 1.026, and the 17 levels convert with no error at typical.
+
+## Measures in the netlist ran the sine bench twice
+
+With .meas lines in the netlist and a .control section that calls run, ngspice in batch mode ran the transient a second time after the first had finished. The second run lost the back end, since d_cosim runs only once a session, and took as long as the first. The sine bench now measures power inside its .control section, after its one run.
+
+## Whole-converter runs too slow for the CI budget
+
+The first convert run took 17 minutes at typical. ngspice cuts trtol to 1 when a circuit holds XSPICE devices, which tripled the number of time steps; `.options xtrtol=7` keeps the default, and KLU and a larger print step did the rest. The convert run now takes about 4 minutes at typical with the same 17 codes.

@@ -1,0 +1,88 @@
+# sar8
+
+The sar8 is an 8-bit, 16 MS/s differential asynchronous SAR ADC in SKY130. It senses the output of a digitally controlled buck converter, so a large code error commands a wrong duty cycle, and the converter must never emit a sparkle code. Each bit cycle is watched by a current-starved timer. A cycle that overruns sets a flag latch, and the back end corrects the code after the conversion window has closed: it keeps the bits settled before the first flagged cycle and replaces the rest with the code the CDAC held during it (back-end metastability correction, Y. Duan, "Design Techniques for Ultra-High-Speed Time-Interleaved Analog-to-Digital Converters (ADCs)", PhD dissertation, UC Berkeley, 2015, Section 3.2.2). Nothing stops a conversion early.
+
+```
+ VINP -[bootstrap]-+- TOPP -+----------------+
+                   | CDAC P | comparator     |- DP/DM -> bit latches D7..D0 -+-> raw register -> encoder -> DOUT[7:0], OVR
+ VINN -[bootstrap]-+- TOPN -+ (StrongARM,    |- VALID -> clock generator   |   (back end, SystemVerilog)
+                     ^ bottom plates, SR latch)      -> S<7:0>, CKC, RSTL ---+-> CDAC switches
+                     | VREFP/VREFM/VREFN               CKC -> timer -> flag latches F7..F1 --^
+   CLK (high = track) ---------------------------------------^        TSEL[1:0] -^
+```
+
+While CLK is high the bootstrapped switches track the inputs onto the CDAC top plates, whose bottom plates sit at VREFM. The falling edge of CLK samples. In bit cycle k the clock generator raises CKC, the StrongARM decides, VALID rises, bit latch k loads the decision and switches its capacitor pair to VREFP and VREFN, CKC falls, and the state steps to k-1 only when VALID has fallen again. The timer starts at every rising edge of CKC and is cleared by its falling edge. The rising edge of CLK closes the window: the back end captures the bits and flags, and 1 ns later the latches are reset.
+
+## Results
+
+Figures from `signoff sim signoff/sar8.toml BENCH --corner CORNER` on the schematics of every block (no block is drawn yet), with the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low).
+
+RESULTS_TABLE
+
+A row in signoff/pending is not met or not built; `signoff run` prints every row with its figure.
+
+## Running it
+
+You need the tools that the workplace image carries (xschem, ngspice 45 with Icarus Verilog's libvvp for d_cosim, Icarus Verilog, Yosys and signoff) and the SKY130 kit under `$PDK_ROOT`. The set-up script installs the rest (make, rsync and the Python packages of requirements.txt).
+
+Run the main job, the sine bench at typical with its SNDR and a spectrum plot in doc/sine_tt_spectrum.png:
+
+    bash scripts/setup.sh && make main
+
+Pass the tests (the measurement code's tests, after every netlist and the back end are built from source):
+
+    bash scripts/setup.sh && make test
+
+`signoff` is the project's sign-off tool and must be installed. `signoff run signoff/sar8.toml` runs every bench at every corner and holds each figure to the specification, and `.ci/run` runs it after the tests and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. While SIGNOFF OPEN is printed, every failure is a row of signoff/pending.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VINP, VINN | analog in | Input, 1.6 Vpp differential full scale (1 LSB = 6.25 mV), common mode 0.9 V |
+| VREFP, VREFM, VREFN | reference in | 0.8 kref, 0.4 kref and 0 V with kref = 1.026, one set for every corner |
+| CLK | in | Sample clock, high (track) for 25% of the period and never less than 10 ns |
+| TSEL1, TSEL0 | in | Timer delay: 00 shortest, 10 nominal (use in operation), 01 and 11 between and beyond |
+| RST_N | in | Back-end reset, asserted asynchronously; it may be released at any time |
+| DOUT7..DOUT0 | out | Corrected code, offset binary, valid from the second CLK rise after the sample |
+| OVR | out | A flag was set in the conversion that DOUT shows, or no conversion has passed since reset |
+| VDD, VSS | supply | 1.62 to 1.98 V, -40 to 125 C |
+
+kref is 1 + Cp/Ctot of the typical schematic. The CDAC alone gives Cp/Ctot = 1.9% (benches/char/cdac_settle.sp); with the comparator's input pair on the top plates the gain of the typical convert run gives 2.6%.
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| sar_bootstrap | cells/sar_bootstrap.sch | Bootstrapped NMOS switch with a MIM boost capacitor and its clock drivers |
+| sar_cdac | cells/sar_cdac.sch | One side: 128 cap_mim_m3_1 units of 2 um x 2 um in groups of 64 to 1 plus a dummy, bottom-plate switches and drivers |
+| sar_comparator | cells/sar_comparator.sch | StrongARM with LVT cross-coupled pairs, NOR SR latch, VALID from the StrongARM outputs |
+| sar_clkgen | cells/sar_clkgen.sch | Self-timed loop: CKC, one-hot state stepped when VALID falls, settling delay, DONE, RSTL |
+| sar_timer | cells/sar_timer.sch | Current-starved ramp started by CKC, TSEL-weighted starving devices driven to the rails |
+| sar_bitlatch | cells/sar_bitlatch.sch | Transparent decision latch and loaded latch, driving the 3-level switch controls |
+| sar_flaglatch | cells/sar_flaglatch.sch | NAND3 of TOUT, CKC and S<k> into a set-reset latch |
+| sar8 | spice/sar8.spice | The level above: wiring, estimated wire loads, and the back end through d_cosim |
+| sar8_backend | rtl/sar8_backend.sv | Reset synchroniser, raw register, correction encoder and output register |
+
+## Benches
+
+| Bench | File | What it runs | CPU at tt |
+|---|---|---|---|
+BENCH_TABLE
+
+The sine benches add the comparator's noise as a seeded random source coupled onto the top plates, because ngspice devices are silent in transient. Its size, 0.57 mV rms, is the largest of the three corner estimates from .noise of the comparator's input stage (benches/char/comparator_noise.sp: 0.38 mV at tt, 0.27 mV at slow, 0.57 mV at fast), and it is used at every corner.
+
+The characterisation decks in benches/char are run by hand with the kit's model header. They are not part of the sign-off.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells | xschem schematics and symbols of the leaf cells |
+| spice | the hand-written top level |
+| rtl, sim, tb | the back end, its d_cosim wrapper and its reset test |
+| benches | the sign-off benches and the characterisation decks |
+| sar8meas | measurement code (conversions, SNDR, DNL, start-up, near-threshold figures) |
+| tests | its tests, with test inputs in tests/cases and planted faults in tests/faults |
+| signoff | the configuration, the locked limits and the pending list |
+| doc | the design review, the design failures and the spectrum plot |
