@@ -34,7 +34,7 @@ test: all
 # Main job: sine at typical, SNDR and spectrum
 main: all
 	signoff sim signoff/sar8.toml sine --corner tt
-	$(PYTHON) -m sar8meas.sine sine_waves.txt --first 1 --count 64 --vdd 1.8 --run $(RUNS) --plot doc/sine_tt_spectrum.png
+	$(PYTHON) -m sar8meas.sine sine_waves.txt --first 1 --count 64 --cycles 31 --vdd 1.8 --run $(RUNS) --plot doc/sine_tt_spectrum.png
 
 # Whole sign-off, as CI runs it
 signoff: all

@@ -1,13 +1,13 @@
 """sar8 near-threshold bench."""
 
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from deckrun import run_deck  # noqa: E402
 from sar8meas import MeasurementError  # noqa: E402
 from sar8meas.nearthr import FINALS, TIGHT, TIGHT_OPTIONS, figures, read_brackets  # noqa: E402
 
@@ -21,20 +21,6 @@ def compose(title, header, netlist, params, parts, options=None):
         lines.append(f".options {options}")
     lines.append(".end\n")
     return "\n".join(lines)
-
-
-def run_deck(folder, name, text):
-    """Run one deck in a folder of its own and return that folder."""
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if done.returncode != 0 or "rror" in open(log).read():
-        raise MeasurementError(f"{name}: ngspice failed, see {log}")
-    return folder
 
 
 def main():

@@ -1,13 +1,13 @@
 """sar8 start-up bench."""
 
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from deckrun import run_deck  # noqa: E402
 from sar8meas import MeasurementError  # noqa: E402
 from sar8meas.startup import count_wrong_codes  # noqa: E402
 
@@ -94,18 +94,9 @@ STARTS = [
 
 
 def run_start(start, folder, header, netlist):
-    """Write and run the deck of one start; return its log path."""
+    """Write and run the deck of one start."""
     deck = DECK.format(root=ROOT, header=header, netlist=netlist, waves=f"startup_{start['name']}.txt", **start)
-    path = os.path.join(folder, f"startup_{start['name']}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    log = path[:-3] + ".log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    if done.returncode != 0 or "rror" in text:
-        raise MeasurementError(f"start {start['name']}: ngspice failed, see {log}")
-    return log
+    return run_deck(folder, f"startup_{start['name']}", deck)
 
 
 def main():
@@ -121,9 +112,7 @@ def main():
     print(f"startup: running {len(STARTS)} starts")
     try:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            logs = list(pool.map(lambda start: run_start(start, folder, header, netlist), STARTS))
-        for start, log in zip(STARTS, logs):
-            print(f"startup: {start['name']} done, log {os.path.basename(log)}")
+            list(pool.map(lambda start: run_start(start, folder, header, netlist), STARTS))
         total = 0
         for start in STARTS:
             wrong, lines = count_wrong_codes(os.path.join(folder, f"startup_{start['name']}.txt"), vdd, start["code"])

@@ -1,0 +1,27 @@
+"""Running the decks of command benches."""
+
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from sar8meas import MeasurementError  # noqa: E402
+
+
+def run_deck(folder, name, text):
+    """Write a deck into a folder, run ngspice there on one thread, and return the folder.
+
+    A non-zero exit or an error line in the log fails the run.
+    """
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or "rror" in open(log).read():
+        raise MeasurementError(f"{name}: ngspice failed, see {log}")
+    return folder
