@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l74 lab=RAMP}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l75 lab=FOOT}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l76 lab=VSS}
 T {step to 01, midway} -160 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 960 0 0 {name=MSTVC L=1 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.2231 nrs=0.2231 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 960 0 0 {name=MSTVC L=1 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.1611 nrs=0.1611 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 400 960 0 0 {name=l77 lab=ENC}
 C {devices/lab_pin.sym} 440 930 0 1 {name=l78 lab=RAMP}
 C {devices/lab_pin.sym} 440 990 0 1 {name=l79 lab=FOOT}

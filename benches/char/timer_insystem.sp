@@ -5,8 +5,9 @@ sar_timer delay in the whole converter
 * slow: parameters_fet_ss, res_high__cap_high, -40 C, vdd 1.62
 * fast: parameters_fet_ff, res_low__cap_low, 125 C, vdd 1.98
 * One conversion of a DC input at the centre of code 218 (every residue at least 0.5 LSB),
-* TSEL 10. Change code and the select levels to see other residues and settings; code 127.5
-* puts the input on the mid-scale threshold, so the first cycle hangs and TOUT shows its delay.
+* TSEL 10. Change code and the select levels to see other residues and settings. Code 127.5
+* puts the input on the mid-scale threshold, where the first cycle runs long enough for TOUT
+* to rise at TSEL 00.
 * TOUT rises only in a cycle that overruns, so the delay of the other cycles is judged from
 * the ramp: its precharge deficit when CKC rises, and its level 0.45 ns later turned into a
 * shift of the delay against the first cycle, which follows the long track phase.
@@ -16,7 +17,7 @@ sar_timer delay in the whole converter
 
 .param vcm=0.9 kref=1.026 code=218 select1=1 select0=0
 
-* XSPICE devices make ngspice cut trtol to 1; the back end samples only at CLK edges
+* Keep trtol at 7, because XSPICE devices cut it to 1 and the back end samples only at CLK edges.
 .options xtrtol=7 klu
 
 * supplies and references
@@ -84,7 +85,7 @@ while n <= 8
   meas tran tdown when v(xadc.ckc)=$&half fall=$&n from=12.1n
   meas tran tfire when v(xadc.tout)=$&half rise=1 from=$&tup
 
-  * a cycle left high to the end of the run is one that hangs at a threshold
+  * a cycle still high at the end of the run only gives its TOUT delay
   if tdown <= tup
     if tfire > 0
       let delay_ns = (tfire - tup) * 1e9

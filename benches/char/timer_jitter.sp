@@ -23,11 +23,11 @@ ctout tout 0 25f
 * The ramp switch is on, the precharge device is off, and only the starving devices that
 * TSEL 10 enables conduct.
 xswitch copy_foot vdd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xstarve0 copy_ramp vdd copy_foot vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xstarvea copy_ramp vdd copy_foot vss sky130_fd_pr__nfet_01v8 L=1 W=0.74 nf=1 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 nrd=0.3919 nrs=0.3919 sa=0 sb=0 sd=0 mult=1 m=1
-xstarveb copy_ramp vss copy_foot vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-xstarvec copy_ramp vss copy_foot vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-xprecharge copy_ramp vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xstarve0 copy_ramp vdd copy_foot vss sky130_fd_pr__nfet_01v8 L=1 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0 mult=1 m=1
+xstarvea copy_ramp vdd copy_foot vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=1 m=1
+xstarveb copy_ramp vss copy_foot vss sky130_fd_pr__nfet_01v8 L=1 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.4462 nrs=0.4462 sa=0 sb=0 sd=0 mult=1 m=1
+xstarvec copy_ramp vss copy_foot vss sky130_fd_pr__nfet_01v8 L=1 W=1.8 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.1611 nrs=0.1611 sa=0 sb=0 sd=0 mult=1 m=1
+xprecharge copy_ramp vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 cwfoot copy_foot vss 1f
 
 * ramp hold, 1 ohm noiseless sense, so v(copy_ramp) reads the discharge current noise

@@ -49,3 +49,7 @@ With .meas lines in the netlist and a .control section that calls run, ngspice i
 ## Whole-converter runs too slow for the CI budget
 
 The first convert run took 17 minutes at typical. ngspice cuts trtol to 1 when a circuit holds XSPICE devices, which tripled the number of time steps; `.options xtrtol=7` keeps the default, and KLU and a larger print step did the rest. The convert run now takes about 4 minutes at typical with the same 17 codes.
+
+## Timer fired early in the later bit cycles
+
+In the whole converter at the slow corner, the convert bench flagged 11 of 17 code-centre conversions, and 2 at the fast corner, where residues of half an LSB or more should flag none. The timer's precharge device could not recharge the ramp in the 1.9 ns that CKC is low between cycles, so the ramp started up to 0.6 V short and the timer fired 0.3 ns early by cycle 0. The precharge device is now 8 um wide and recharges the ramp within 0.8 ns, the starving devices were resized against the comparator as it decides inside the converter (benches/char/timer_insystem.sp), and the convert bench flags no conversion at any corner.
