@@ -1,7 +1,6 @@
 * sar8 near-threshold circuit
 
 .include $ROOT/spice/sar8.spice
-.model sar8_backend d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar8_backend.vvp"] delay=1p
 
 .param vcm=0.9 kref=1.026
 
@@ -32,17 +31,3 @@ vinp vsp 0 dc {vcm+vd/2}
 vinn vsn 0 dc {vcm-vd/2}
 rinp vsp vinp 100
 rinn vsn vinn 100
-
-* converter and output load
-xadc vinp vinn refp refm refn clk tsel1 tsel0 rst_n
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ovr vdd 0 sar8
-cout7 dout7 0 10f
-cout6 dout6 0 10f
-cout5 dout5 0 10f
-cout4 dout4 0 10f
-cout3 dout3 0 10f
-cout2 dout2 0 10f
-cout1 dout1 0 10f
-cout0 dout0 0 10f
-covr ovr 0 10f
-

@@ -1,9 +1,14 @@
 * sar8 near-threshold search
 * The search runs at vntol 1 nV and reltol 1e-4, and the log shows the mid-scale ends decided
-* again with both 100 times tighter. d_cosim runs only the first analysis of a session, so
-* this deck reads raw latches alone; full conversions run as decks of their own.
+* again with both 100 times tighter. It reads the raw latches of the core; full conversions
+* run as decks of their own.
+
+* transistor core alone, since d_cosim runs only the first analysis of a session
+xadc vinp vinn refp refm refn clk tsel1 tsel0
++ d7 d6 d5 d4 d3 d2 d1 d0 f7 f6 f5 f4 f3 f2 f1 vdd 0 sar8_core
+
 .options vntol=1e-9 reltol=1e-4
-.save v(vdd) v(xadc.bp7) v(xadc.bm7) v(xadc.bp6) v(xadc.bm6) v(xadc.f7)
+.save v(vdd) v(d7) v(xadc.bm7) v(d6) v(xadc.bm6) v(f7)
 .tran 0.05n 16.6n
 
 .control
@@ -77,10 +82,10 @@ while threshold lt 2
     tran 0.05n $&stop
     let last = length(time) - 1
     if threshold eq 0
-      let positive = v(xadc.bp7)[last] gt vhalf
+      let positive = v(d7)[last] gt vhalf
       let negative = v(xadc.bm7)[last] gt vhalf
     else
-      let positive = v(xadc.bp6)[last] gt vhalf
+      let positive = v(d6)[last] gt vhalf
       let negative = v(xadc.bm6)[last] gt vhalf
     end
     if positive + negative ne 1
@@ -132,7 +137,7 @@ while threshold lt 2
       alter vinn dc = $&vn
       tran 0.05n $&stop
       let last = length(time) - 1
-      let tight = v(xadc.bp7)[last] gt vhalf
+      let tight = v(d7)[last] gt vhalf
       echo "nearthr: tighter tolerances at $&vd V give decision $&tight"
       let side = side + 1
     end
@@ -164,7 +169,7 @@ while step lt iterations + 6
     alter vinn dc = $&vn
     tran 0.05n 16.6n
     let last = length(time) - 1
-    let flagged = v(xadc.f7)[last] gt vhalf
+    let flagged = v(f7)[last] gt vhalf
     if step eq -2
       * flag 7 clear just above the threshold puts its edge inside the bracket
       if flagged eq 0

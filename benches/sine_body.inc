@@ -50,8 +50,8 @@ vnoise noise_p 0 dc 0 trrandom(2 1n 0.137n {noise_source} 0)
 enoise noise_n 0 noise_p 0 -1
 rnoisep noise_p noise_pr 1k
 rnoisen noise_n noise_nr 1k
-cnoisep noise_pr xadc.topp {cnoise}
-cnoisen noise_nr xadc.topn {cnoise}
+cnoisep noise_pr xadc.xcore.topp {cnoise}
+cnoisen noise_nr xadc.xcore.topn {cnoise}
 
 * converter and output load
 xadc vinp vinn refp refm refn clk tsel1 tsel0 rst_n

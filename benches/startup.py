@@ -65,19 +65,19 @@ wrdata {waves} v(clk) v(rst_n) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4)
 BITS = range(8)
 FLAGS = range(1, 8)
 FLAGS_SET = "\n".join(
-    f".ic v(xadc.f{k})={{vdd}} v(xadc.xflag{k}.flag)={{vdd}} v(xadc.xflag{k}.flagb)=0" for k in FLAGS
+    f".ic v(xadc.f{k})={{vdd}} v(xadc.xcore.xflag{k}.flag)={{vdd}} v(xadc.xcore.xflag{k}.flagb)=0" for k in FLAGS
 )
 BOTH_RAILS = "\n".join(
-    f".ic v(xadc.bp{k})={{vdd}} v(xadc.bm{k})={{vdd}} v(xadc.xbit{k}.data)={{vdd}} v(xadc.xbit{k}.datab)={{vdd}}"
-    f" v(xadc.xbit{k}.loaded)={{vdd}} v(xadc.xbit{k}.loadedb)=0"
+    f".ic v(xadc.d{k})={{vdd}} v(xadc.xcore.bm{k})={{vdd}} v(xadc.xcore.xbit{k}.data)={{vdd}} v(xadc.xcore.xbit{k}.datab)={{vdd}}"
+    f" v(xadc.xcore.xbit{k}.loaded)={{vdd}} v(xadc.xcore.xbit{k}.loadedb)=0"
     for k in BITS
 )
 HOT = (7, 3)
 TWO_STATES = "\n".join(
-    f".ic v(xadc.s{k})={'{vdd}' if k in HOT else 0} v(xadc.xclock.s{k}_ma)={'{vdd}' if k in HOT else 0}" for k in BITS
-) + "\n.ic v(xadc.done)=0 v(xadc.xclock.done_ma)=0 v(xadc.ckc)={vdd}"
-LATCH_SET = ".ic v(xadc.xcomp.q)={vdd} v(xadc.xcomp.qb)=0 v(xadc.dp)={vdd} v(xadc.dm)=0"
-LATCH_RESET = ".ic v(xadc.xcomp.q)=0 v(xadc.xcomp.qb)={vdd} v(xadc.dp)=0 v(xadc.dm)={vdd}"
+    f".ic v(xadc.xcore.s{k})={'{vdd}' if k in HOT else 0} v(xadc.xcore.xclock.s{k}_ma)={'{vdd}' if k in HOT else 0}" for k in BITS
+) + "\n.ic v(xadc.xcore.done)=0 v(xadc.xcore.xclock.done_ma)=0 v(xadc.xcore.ckc)={vdd}"
+LATCH_SET = ".ic v(xadc.xcore.xcomp.q)={vdd} v(xadc.xcore.xcomp.qb)=0 v(xadc.xcore.dp)={vdd} v(xadc.xcore.dm)=0"
+LATCH_RESET = ".ic v(xadc.xcore.xcomp.q)=0 v(xadc.xcore.xcomp.qb)={vdd} v(xadc.xcore.dp)=0 v(xadc.xcore.dm)={vdd}"
 
 # Starts: supply, clock, release of RST_N, input code and forced state
 RAMP = "pwl(0 0 1u {vdd})"

@@ -17,7 +17,24 @@ While CLK is high the bootstrapped switches track the inputs onto the CDAC top p
 
 Figures from `signoff sim signoff/sar8.toml BENCH --corner CORNER` on the schematics of every block (no block is drawn yet), with the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low).
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 0 LSB | 1 LSB | 1 LSB | convert |
+| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | convert |
+| startup: wrong codes after four starts | 0 | 0 | 0 | 0 | startup |
+| near_threshold_bracket | 1 uV | NT_BRACKET | | | nearthr |
+| near_threshold_flag: final conversions with no flag | 0 | NT_FLAG | | | nearthr |
+| near_threshold_error | 1 LSB | NT_ERROR | | | nearthr |
+| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 47.7 dB | 47.6 dB | 48.4 dB | sine |
+| flagged fraction of the sine (no limit) | | 0 | 0 | 0 | sine |
+| power: supply and references at 16 MS/s | 500 uW at tt | 291 uW | 228 uW | 483 uW | sine |
+| sndr_24msps (stretch) | 41 dB | 48.1 dB | 48.1 dB | 46.6 dB | sine24 |
+| offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV | | | offset |
+| cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.045 LSB | | | cdac |
+| window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | closewin |
+| logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | reset (Icarus) |
+
+Every figure above is from the schematic netlists, not from a model or an extracted layout. The whole-converter figures come from the runs of `signoff sim signoff/sar8.toml BENCH --corner CORNER` made after the timer's last resizing (sine24 at tt, slow and fast, convert, startup, sine, closewin and nearthr). The offset and CDAC figures come from `signoff sim signoff/sar8.toml offset --corner tt` and `... cdac --corner tt`, each with its 30 fixed-seed mismatch samples; their blocks have not changed since. The reset figures come from `signoff sim signoff/sar8.toml reset`. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending with the drawn cells.
 
 A row in signoff/pending is not met or not built; `signoff run` prints every row with its figure.
 
@@ -68,7 +85,17 @@ kref is 1 + Cp/Ctot of the typical schematic. The CDAC alone gives Cp/Ctot = 1.9
 
 | Bench | File | What it runs | CPU at tt |
 |---|---|---|---|
-BENCH_TABLE
+| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 5.5 min |
+| startup | benches/startup.py | Four runs of six conversions after RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N | 13.5 min (four decks, two at a time) |
+| nearthr | benches/nearthr.py | TSEL 00: bisection of the mid-scale and quarter-scale thresholds from +-4 LSB to under 1 uV, steered by bit latch 7 or 6, then a conversion on each side; TSEL 10: bisection onto the edge of flag 7 and a conversion on each side; the mid-scale pair again with tolerances 10 times tighter | NT_CPU |
+| sine | benches/sine.sp | 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s; SNDR, power and flagged fraction | 25 min (11.7 min alone) |
+| sine24 | benches/sine24.sp | The same at 24 MS/s (11.6 MHz) | 22.7 min |
+| offset | benches/offset.sp | Comparator with both CDAC sides as its load, bisection of the input offset; 30 mismatch samples | not timed |
+| cdac | benches/cdac.sp | Both CDAC sides, the charge of each group switched in turn, DNL from the weights; 30 mismatch samples | not timed |
+| closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 4.6 min |
+| reset | tb/sar8_backend_reset_tb.sv | Icarus reset test of the back end: power-up in reset, release with CLK parked, reset while running, release next to an edge | seconds |
+
+The CPU column is the user time of the tt run named under Results, on one thread per ngspice run. Those runs shared the 8 cores with about 17 other simulations, which made each about twice as slow as alone: the sine bench alone took 11.7 minutes. The whole sign-off runs every whole-converter bench at the three corners side by side, and .ci/run prints its wall time.
 
 The sine benches add the comparator's noise as a seeded random source coupled onto the top plates, because ngspice devices are silent in transient. Its size, 0.57 mV rms, is the largest of the three corner estimates from .noise of the comparator's input stage (benches/char/comparator_noise.sp: 0.38 mV at tt, 0.27 mV at slow, 0.57 mV at fast), and it is used at every corner.
 
@@ -85,4 +112,4 @@ The characterisation decks in benches/char are run by hand with the kit's model 
 | sar8meas | measurement code (conversions, SNDR, DNL, start-up, near-threshold figures) |
 | tests | its tests, with test inputs in tests/cases and planted faults in tests/faults |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | the design review, the design failures and the spectrum plot |
+| doc | the design review, the design failures and the spectrum plot, which `make main` writes |
