@@ -24,7 +24,7 @@ With kref = 1.03, the convert bench read 247 for the centre of code 248 and 9 fo
 
 ## d_cosim runs only the first analysis of an ngspice session
 
-A near-threshold deck that searched with alter and tran in one session lost the back end after the first analysis (Icarus reported 0 inputs and 0 outputs), so DOUT stayed undefined. The search now reads the raw latches in one session, and each full conversion runs as a deck of its own.
+A near-threshold deck that searched with alter and tran in one session lost the back end after the first analysis (Icarus reported 0 inputs and 0 outputs), so DOUT stayed undefined. Later, with three corners searching side by side, each session stopped for good after a dozen analyses, waiting on the dead co-simulation. The top level is now split into the transistor core (sar8_core) and the converter (sar8, the core and the back end). The search runs the core alone and reads the raw latches, and each full conversion runs as a deck of its own.
 
 ## Random steps stopped the sine bench
 
