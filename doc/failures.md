@@ -53,3 +53,7 @@ The first convert run took 17 minutes at typical. ngspice cuts trtol to 1 when a
 ## Timer fired early in the later bit cycles
 
 In the whole converter at the slow corner, the convert bench flagged 11 of 17 code-centre conversions, and 2 at the fast corner, where residues of half an LSB or more should flag none. The timer's precharge device could not recharge the ramp in the 1.9 ns that CKC is low between cycles, so the ramp started up to 0.6 V short and the timer fired 0.3 ns early by cycle 0. The precharge device is now 8 um wide and recharges the ramp within 0.8 ns, the starving devices were resized against the comparator as it decides inside the converter (benches/char/timer_insystem.sp), and the convert bench flags no conversion at any corner.
+
+## Quarter-scale near-threshold conversions set no flag
+
+After the timer was resized, the near-threshold bench found both quarter-scale final conversions unflagged at tt and at slow (code 64 for an ideal 63), while the mid-scale ones were flagged. The search probes the first sample after the start of a run, but the back end shows only the second, so the final conversions judge a different sample. At -0.4 V the two samples differ by more than the metastability range of the shortest timer, so the second sample decides cycle 6 cleanly. This is not fixed yet and stands in signoff/pending; the fix is to let the finals convert the sample that the search probes.
