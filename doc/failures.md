@@ -56,4 +56,4 @@ In the whole converter at the slow corner, the convert bench flagged 11 of 17 co
 
 ## Quarter-scale near-threshold conversions set no flag
 
-After the timer was resized, the near-threshold bench found both quarter-scale final conversions unflagged at tt and at slow (code 64 for an ideal 63), while the mid-scale ones were flagged. The search probes the first sample after the start of a run, but the back end shows only the second, so the final conversions judge a different sample. At -0.4 V the two samples differ by more than the metastability range of the shortest timer, so the second sample decides cycle 6 cleanly. This is not fixed yet and stands in signoff/pending; the fix is to let the finals convert the sample that the search probes.
+After the timer was resized, the near-threshold bench found both quarter-scale final conversions unflagged at tt and at slow (code 64 for an ideal 63), while the mid-scale ones were flagged. The search probes the first sample after the start of a run, but the back end shows only the second, so the final conversions judge a different sample. The likely cause, not yet shown by a run, is that at -0.4 V the two samples differ by more than the metastability range of the shortest timer, so the second sample decides cycle 6 cleanly. This is not fixed yet and stands in signoff/pending; the fix is to let the finals convert the sample that the search probes.
