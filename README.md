@@ -22,9 +22,9 @@ Figures from `signoff sim signoff/sar8.toml BENCH --corner CORNER` on the schema
 | function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 0 LSB | 1 LSB | 1 LSB | convert |
 | flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | convert |
 | startup: wrong codes after four starts | 0 | 0 | 0 | 0 | startup |
-| near_threshold_bracket | 1 uV | NT_BRACKET | | | nearthr |
-| near_threshold_flag: final conversions with no flag | 0 | NT_FLAG | | | nearthr |
-| near_threshold_error | 1 LSB | NT_ERROR | | | nearthr |
+| near_threshold_bracket | 1 uV | 0.763 uV | 0.763 uV | 0.763 uV | nearthr |
+| near_threshold_flag: final conversions with no flag | 0 | 2 (pending) | 2 (pending) | 0 | nearthr |
+| near_threshold_error | 1 LSB | 1 LSB | 1 LSB | 0 LSB | nearthr |
 | sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 47.7 dB | 47.6 dB | 48.4 dB | sine |
 | flagged fraction of the sine (no limit) | | 0 | 0 | 0 | sine |
 | power: supply and references at 16 MS/s | 500 uW at tt | 291 uW | 228 uW | 483 uW | sine |
@@ -87,7 +87,7 @@ kref is 1 + Cp/Ctot of the typical schematic. The CDAC alone gives Cp/Ctot = 1.9
 |---|---|---|---|
 | convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 5.5 min |
 | startup | benches/startup.py | Four runs of six conversions after RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N | 13.5 min (four decks, two at a time) |
-| nearthr | benches/nearthr.py | TSEL 00: bisection of the mid-scale and quarter-scale thresholds from +-4 LSB to under 1 uV, steered by bit latch 7 or 6, then a conversion on each side; TSEL 10: bisection onto the edge of flag 7 and a conversion on each side; the mid-scale pair again with tolerances 10 times tighter | NT_CPU |
+| nearthr | benches/nearthr.py | TSEL 00: bisection of the mid-scale and quarter-scale thresholds from +-4 LSB to under 1 uV, steered by bit latch 7 or 6, then a conversion on each side; TSEL 10: bisection onto the edge of flag 7 and a conversion on each side; the mid-scale pair again with tolerances 10 times tighter | 46 min (34 min wall) |
 | sine | benches/sine.sp | 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s; SNDR, power and flagged fraction | 25 min (11.7 min alone) |
 | sine24 | benches/sine24.sp | The same at 24 MS/s (11.6 MHz) | 22.7 min |
 | offset | benches/offset.sp | Comparator with both CDAC sides as its load, bisection of the input offset; 30 mismatch samples | not timed |
