@@ -66,6 +66,11 @@ cout1 dout1 0 10f
 cout0 dout0 0 10f
 covr ovr 0 10f
 
+* top-plate load of the noise coupling, no noise
+.include $ROOT/benches/topplate.inc
+vnoisep noise_p 0 0
+vnoisen noise_n 0 0
+
 .save v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
 .tran 0.5n 1215n
 

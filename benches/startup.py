@@ -47,6 +47,9 @@ cout2 dout2 0 10f
 cout1 dout1 0 10f
 cout0 dout0 0 10f
 covr ovr 0 10f
+.include {root}/benches/topplate.inc
+vnoisep noise_p 0 0
+vnoisen noise_n 0 0
 {forced}
 .save v(clk) v(rst_n) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
 .tran 0.5n {stop} uic

@@ -330,3 +330,9 @@ C {devices/capa.sym} 0 2880 0 0 {name=CW6 m=1 value=1f footprint=1206 device="wi
 C {devices/lab_pin.sym} 0 2850 0 1 {name=l207 lab=TAIL}
 C {devices/lab_pin.sym} 0 2910 0 1 {name=l208 lab=VSS}
 T {tail wire} -160 2930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2880 0 0 {name=MRT L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 400 2880 0 0 {name=l900 lab=CKD}
+C {devices/lab_pin.sym} 440 2910 0 1 {name=l901 lab=TAIL}
+C {devices/lab_pin.sym} 440 2850 0 1 {name=l902 lab=VDD}
+C {devices/lab_pin.sym} 440 2880 0 1 {name=l903 lab=VDD}
+T {tail reset, no memory} 260 2930 0 0 0.2 0.2 {}

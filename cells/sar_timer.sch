@@ -106,34 +106,36 @@ C {devices/lab_pin.sym} 1280 610 0 1 {name=l62 lab=FOOT}
 C {devices/lab_pin.sym} 1280 670 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1280 640 0 1 {name=l64 lab=VSS}
 T {switch, small drop} 1100 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 640 0 0 {name=MSTV0 L=1 W=0.7 nf=1 mult=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.4143 nrs=0.4143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 640 0 0 {name=MSTV0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1660 640 0 0 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1700 610 0 1 {name=l66 lab=RAMP}
 C {devices/lab_pin.sym} 1700 670 0 1 {name=l67 lab=FOOT}
 C {devices/lab_pin.sym} 1700 640 0 1 {name=l68 lab=VSS}
-T {always on, 11 at 1.5x nominal} 1520 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 640 0 0 {name=MSTVA L=1 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {always on, LVT tracks latch} 1520 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 640 0 0 {name=MSTVA L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2080 640 0 0 {name=l69 lab=ENA}
 C {devices/lab_pin.sym} 2120 610 0 1 {name=l70 lab=RAMP}
 C {devices/lab_pin.sym} 2120 670 0 1 {name=l71 lab=FOOT}
 C {devices/lab_pin.sym} 2120 640 0 1 {name=l72 lab=VSS}
-T {step to nominal, 1 LSB + 0.4 ns} 1940 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=MSTVB L=1 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.4462 nrs=0.4462 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {on unless 11} 1940 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 960 0 0 {name=MSTVB L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l73 lab=ENB}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l74 lab=RAMP}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l75 lab=FOOT}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l76 lab=VSS}
-T {step to 01, midway} -160 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 960 0 0 {name=MSTVC L=1 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.1611 nrs=0.1611 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {on for 00 and 01} -160 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 960 0 0 {name=MSTVC L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 400 960 0 0 {name=l77 lab=ENC}
 C {devices/lab_pin.sym} 440 930 0 1 {name=l78 lab=RAMP}
 C {devices/lab_pin.sym} 440 990 0 1 {name=l79 lab=FOOT}
 C {devices/lab_pin.sym} 440 960 0 1 {name=l80 lab=VSS}
-T {step to 00, 64 LSB + 0.15 ns} 260 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 960 0 0 {name=CRAMP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 930 0 1 {name=l81 lab=RAMP}
-C {devices/lab_pin.sym} 840 990 0 1 {name=l82 lab=VSS}
-T {ramp cap, tracks cap corner} 680 1010 0 0 0.2 0.2 {}
+T {00 mid-window in tau} 260 1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 960 0 0 {name=MCRAMP L=4 W=7.9 nf=1 mult=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 nrd=0.0367 nrs=0.0367 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 960 0 0 {name=l81 lab=RAMP}
+C {devices/lab_pin.sym} 860 930 0 1 {name=l82 lab=VSS}
+C {devices/lab_pin.sym} 860 990 0 1 {name=l900 lab=VSS}
+C {devices/lab_pin.sym} 860 960 0 1 {name=l901 lab=VSS}
+T {MOS ramp cap, follows oxide} 680 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 960 0 0 {name=MNTHR L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1240 960 0 0 {name=l83 lab=RAMP}
 C {devices/lab_pin.sym} 1280 930 0 1 {name=l84 lab=RAMPB}

@@ -37,8 +37,8 @@ or test of this project that covers each finding; a bench named there runs in
        fixed references of 0.8/0.4/0 V the outer codes read 4 LSB off.
      - blocks function_tt, function, near_threshold_error
      - One reference set everywhere: VREFP = 0.8 kref, VREFM = 0.4 kref, VREFN = 0, with
-       kref = 1 + Cp/Ctot of the typical schematic (1.019). The corner spread of Cp/Ctot is
-       held within +-0.7% (-0.3% and +0.4% measured).
+       kref = 1 + Cp/Ctot of the typical converter, 1.026 from the gain of the typical convert
+       run. The corner spread of Cp/Ctot is budgeted within +-0.7%.
      - convert at every corner, nearthr at the fast corner
    * - DR4
      - A nominal timer set 6 jitter sigmas past a 2 LSB residue leaves a metastability range
@@ -46,7 +46,8 @@ or test of this project that covers each finding; a bench named there runs in
      - blocks sndr_tt, sndr, function_tt
      - The nominal delay is at least t(1 LSB) + tau ln 16 + 6 sigma_j at every corner, so the
        range is under 1/16 LSB. The sine bench prints the flagged fraction.
-     - sine (flagged fraction, SNDR), convert (flagged count), benches/char/timer.sp
+     - timer_margin (row timer_metastable_range at every corner), sine (flagged fraction,
+       SNDR), convert (flagged count)
    * - DR5
      - DC levels at multiples of 16 LSB sit on the thresholds of cycles 4 to 7 and never
        exercise D3..D0, so a stuck low-order latch would pass.
@@ -88,7 +89,8 @@ or test of this project that covers each finding; a bench named there runs in
        because the bottom plates return to VREFM 1 ns after CLK rises.
      - degrades margin
      - The switch settles to 1/4 LSB within CLK high less 1.5 ns (8.5 ns) at the slow corner.
-     - convert (CLK high 10 ns), sine24, benches/char/bootstrap.sp
+     - convert (CLK high 10 ns) and sine24 at every corner; the settling itself was shown by
+       benches/char/bootstrap.sp, a hand-run deck that is not in the sign-off
    * - DR11
      - The SNDR budget was quoted for a full-scale sine, and the power budget left out the
        back end.

@@ -13,6 +13,8 @@ module sar8_backend_reset_tb;
   int unknown_bits = 0;
   int wrong_codes = 0;
   int checks = 0;
+  int changes = 0;
+  logic watching = 1'b0;
 
   sar8_backend dut (
     .clk       (clk),
@@ -23,13 +25,33 @@ module sar8_backend_reset_tb;
     .ovr       (ovr)
   );
 
+  // Count the unknown bits of the outputs
+  task automatic count_unknown(input string when);
+    logic [8:0] seen;
+    int unknown;
+    seen = {dout, ovr};
+    unknown = 0;
+    for (int bit_index = 0; bit_index < 9; bit_index++)
+      if (seen[bit_index] !== 1'b0 && seen[bit_index] !== 1'b1) unknown++;
+    if (unknown > 0)
+      $display("reset test: %s at %0t ps: DOUT %b OVR %b", when, $time, dout, ovr);
+    unknown_bits += unknown;
+  endtask
+
+  // Output monitor
+  // Every change of DOUT or OVR from the first assertion of RST_N on is checked for X or Z.
+  always @(dout or ovr)
+    if (watching) begin
+      changes++;
+      count_unknown("unknown bit on a change");
+    end
+
   // Check the outputs against a code and OVR
   task automatic expect_output(input logic [7:0] code, input logic flag, input string when);
     logic [8:0] seen;
     seen = {dout, ovr};
     checks++;
-    for (int bit_index = 0; bit_index < 9; bit_index++)
-      if (seen[bit_index] !== 1'b0 && seen[bit_index] !== 1'b1) unknown_bits++;
+    count_unknown(when);
     if (seen !== {code, flag}) begin
       wrong_codes++;
       $display("reset test: %s: DOUT %h OVR %b, expected %h OVR %b", when, dout, ovr, code, flag);
@@ -48,6 +70,7 @@ module sar8_backend_reset_tb;
   initial begin
     // Power up in reset with CLK parked and the latches in a full-scale state
     #0.5 rst_n = 1'b0;
+    watching = 1'b1;
     #1 expect_output(8'h80, 1'b1, "power-up in reset");
 
     // Release with CLK still parked
@@ -88,7 +111,7 @@ module sar8_backend_reset_tb;
     clock_period(8'h77, 7'h00);
     expect_output(8'h66, 1'b0, "fourth rise after the release");
 
-    $display("reset test: %0d checks", checks);
+    $display("reset test: %0d checks, %0d output changes watched", checks, changes);
     $display("unknown_bits = %0d", unknown_bits);
     $display("wrong_reset_codes = %0d", wrong_codes);
     $finish;

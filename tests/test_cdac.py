@@ -45,6 +45,32 @@ def test_one_light_unit_on_either_side(tmp_path, capsys, monkeypatch, side):
     assert figure == pytest.approx(0.5, abs=0.03)
 
 
+# Check a worst of either sign, before or after a smaller error
+# Codes 63, 64, 191 and 192 have equal widths here, and so have 127 and 128, so rounding names any of them.
+MIDDLE = (127, 128)
+QUARTERS = (63, 64, 191, 192)
+
+
+@pytest.mark.parametrize(
+    "msb, second, worst, codes",
+    [(0.4, -1, 0.7, MIDDLE), (-0.4, 1, -0.7, MIDDLE), (0.4, 1, 0.5, QUARTERS), (-0.4, -1, -0.5, QUARTERS)],
+)
+def test_worst_of_either_sign(tmp_path, capsys, monkeypatch, msb, second, worst, codes):
+    charges = np.array(GROUPS, dtype=float) * UNIT
+    moved = charges.copy()
+    moved[0] += msb * UNIT
+    moved[1] += second * UNIT
+    write_charges(tmp_path / "w.txt", moved, charges)
+    write_log(tmp_path / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cdac_main(["w.txt"]) == 0
+    out = capsys.readouterr().out
+    shown, place = out.split("cdac: worst DNL ")[1].split(" LSB at code ")
+    assert float(shown) == pytest.approx(worst, abs=0.02)
+    assert int(place.split()[0]) in codes
+    assert float(out.split("dnl_max_lsb = ")[1]) == pytest.approx(abs(worst), abs=0.02)
+
+
 def test_unfinished_deck_fails(tmp_path, monkeypatch):
     charges = np.array(GROUPS) * UNIT
     write_charges(tmp_path / "w.txt", charges, charges)

@@ -1,5 +1,8 @@
 """Codes read from whole-converter waveforms."""
 
+import os
+import re
+
 import numpy as np
 import pytest
 
@@ -12,11 +15,15 @@ VDD = 1.8
 PERIOD = 62.5e-9
 FIRST_RISE = 20e-9
 HIGH = 10e-9
-CASES = __import__("os").path.join(__import__("os").path.dirname(__file__), "cases")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def synthetic_waves(path, vdiffs, codes, ovr):
-    """Write a wrdata-style table in which conversion n (from fall n) shows codes[n] two rises later."""
+    """Write a wrdata-style table in which conversion n (from fall n) shows codes[n] two rises later.
+
+    The input is vdiffs[n] only from halfway through tracking to 2 ns after fall n, and its
+    negative at every other time, so a sample taken at the rise or after the fall reads a wrong code.
+    """
     count = len(vdiffs)
     step = 0.1e-9
     time = np.arange(0, FIRST_RISE + (count + 3) * PERIOD, step)
@@ -27,7 +34,9 @@ def synthetic_waves(path, vdiffs, codes, ovr):
     flag = np.zeros_like(time)
     for index in range(count):
         fall = FIRST_RISE + index * PERIOD + HIGH
-        vdiff[time >= fall - PERIOD + HIGH + 1e-9] = vdiffs[index]
+        vdiff[time >= fall - HIGH] = -vdiffs[index]
+        vdiff[time >= fall - HIGH / 2] = vdiffs[index]
+        vdiff[time >= fall + 2e-9] = -vdiffs[index]
         shown = time >= FIRST_RISE + (index + 2) * PERIOD + 0.5e-9
         for bit in range(8):
             dout[7 - bit, shown] = VDD * (codes[index] >> bit & 1)
@@ -48,21 +57,32 @@ def test_ideal_code_edges():
     assert ideal_code(3.5 * LSB) == 131
 
 
-def test_codes_and_flags_read_back(tmp_path):
+@pytest.mark.parametrize("first", [0, 1])
+def test_codes_and_flags_read_back(tmp_path, first):
     vdiffs = [(code - 127.5) * LSB for code in (248, 8, 233)]
     path = tmp_path / "waves.txt"
     synthetic_waves(path, vdiffs, [248, 9, 231], [0, 1, 0])
-    result = read_conversions(read_table(str(path), WAVE_COLUMNS), VDD, 0, 3)
-    assert list(result["ideal"]) == [248, 8, 233]
-    assert list(result["code"]) == [248, 9, 231]
-    assert list(result["ovr"]) == [0, 1, 0]
+    result = read_conversions(read_table(str(path), WAVE_COLUMNS), VDD, first, 3 - first)
+    assert np.allclose(result["vdiff"], vdiffs[first:], atol=1e-9)
+    assert list(result["ideal"]) == [248, 8, 233][first:]
+    assert list(result["code"]) == [248, 9, 231][first:]
+    assert list(result["ovr"]) == [0, 1, 0][first:]
 
 
-@pytest.mark.parametrize("codes", [[250, 8, 232], [248, 7, 235]])
-def test_worst_error_in_either_order(tmp_path, capsys, codes):
+# Check errors of both signs, the worst first or last
+@pytest.mark.parametrize(
+    "codes, ovr",
+    [
+        ([250, 8, 232], [0, 0, 1]),
+        ([247, 8, 235], [1, 0, 0]),
+        ([246, 8, 234], [0, 0, 1]),
+        ([249, 8, 231], [1, 0, 0]),
+    ],
+)
+def test_worst_error_in_either_order(tmp_path, capsys, codes, ovr):
     vdiffs = [(code - 127.5) * LSB for code in (248, 8, 233)]
     path = tmp_path / "waves.txt"
-    synthetic_waves(path, vdiffs, codes, [0, 0, 1])
+    synthetic_waves(path, vdiffs, codes, ovr)
     assert convert_main([str(path), "--first", "0", "--count", "3", "--vdd", "1.8"]) == 0
     out = capsys.readouterr().out
     assert "max_error_lsb = 2\n" in out
@@ -76,18 +96,28 @@ def test_too_many_conversions_fail(tmp_path):
         read_conversions(read_table(str(path), WAVE_COLUMNS), VDD, 0, 5)
 
 
-def test_garbled_table_fails(capsys):
-    path = f"{CASES}/garbled_waves.txt"
-    assert convert_main([path, "--first", "0", "--count", "1", "--vdd", "1.8"]) == 1
-    assert "not a number" in capsys.readouterr().err
+# Check every garbled or short table
+@pytest.mark.parametrize(
+    "case, message", [("garbled_waves.txt", "not a number"), ("garbled_waves_short_row.txt", "fields")]
+)
+def test_garbled_table_fails(capsys, case, message):
+    with pytest.raises(MeasurementError, match=message):
+        read_table(f"{CASES}/{case}", WAVE_COLUMNS)
+    assert convert_main([f"{CASES}/{case}", "--first", "0", "--count", "1", "--vdd", "1.8"]) == 1
+    assert message in capsys.readouterr().err
 
 
-def test_missing_column_fails():
-    with pytest.raises(MeasurementError, match="missing columns"):
-        read_table(f"{CASES}/waves_without_ovr.txt", WAVE_COLUMNS)
+@pytest.mark.parametrize(
+    "case, column", [("waves_without_ovr.txt", "v(ovr)"), ("waves_without_dout3.txt", "v(dout3)")]
+)
+def test_missing_column_fails(case, column):
+    with pytest.raises(MeasurementError, match=f"missing columns {re.escape(column)}$"):
+        read_table(f"{CASES}/{case}", WAVE_COLUMNS)
 
 
 def test_missing_file_fails(capsys):
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_table(f"{CASES}/no_such_file.txt", WAVE_COLUMNS)
     assert convert_main([f"{CASES}/no_such_file.txt", "--first", "0", "--count", "1", "--vdd", "1.8"]) == 1
 
 

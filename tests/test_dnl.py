@@ -35,6 +35,19 @@ def test_light_msb_gives_a_negative_dnl():
     assert np.argmin(error) + 1 in (127, 128)
 
 
+# Check opposite errors in both orders
+@pytest.mark.parametrize(
+    "msb, second, at_63, at_127",
+    [(0.4, -0.5, -0.5, 0.9), (-0.4, 0.5, 0.5, -0.9), (0.4, 0.5, 0.5, -0.1), (-0.4, -0.5, -0.5, 0.1)],
+)
+def test_opposite_errors_keep_sign_and_place(msb, second, at_63, at_127):
+    error = dnl([64 + msb, 32 + second, 16, 8, 4, 2, 1])
+    assert error[62] == pytest.approx(at_63, abs=0.02)
+    assert error[126] == pytest.approx(at_127, abs=0.02)
+    assert error[190] == pytest.approx(at_63, abs=0.02)
+    assert np.max(np.abs(error)) == pytest.approx(max(abs(at_63), abs(at_127)), abs=0.02)
+
+
 def test_reversed_weights_are_far_off():
     assert np.max(np.abs(dnl(IDEAL[::-1]))) > 10
 

@@ -1,5 +1,8 @@
 """Codes after a start-up."""
 
+import os
+import re
+
 import numpy as np
 import pytest
 
@@ -11,6 +14,7 @@ VDD = 1.8
 PERIOD = 62.5e-9
 FIRST_RISE = 100e-9
 RELEASE = 70e-9
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def startup_waves(path, reads, rises=9):
@@ -59,6 +63,22 @@ def test_wrong_reads_counted_wherever_they_are(tmp_path, position):
     assert count_wrong_codes(str(tmp_path / "w.txt"), VDD, 144)[0] == 1
 
 
+# Check errors of both signs and reads at both ends of each window
+@pytest.mark.parametrize(
+    "changes, wrong",
+    [
+        ({0: (0x80, 0), 8: (142, 0)}, 2),
+        ({2: (144, 0), 3: (0x80, 1)}, 2),
+        ({3: (146, 0), 8: (142, 0)}, 2),
+        ({3: (142, 0), 8: (146, 0)}, 2),
+    ],
+)
+def test_wrong_reads_in_either_order(tmp_path, changes, wrong):
+    reads = [changes.get(index, read) for index, read in enumerate(GOOD)]
+    startup_waves(tmp_path / "w.txt", reads)
+    assert count_wrong_codes(str(tmp_path / "w.txt"), VDD, 144)[0] == wrong
+
+
 def test_reset_code_without_ovr_is_wrong(tmp_path):
     reads = [(0x80, 0)] + GOOD[1:]
     startup_waves(tmp_path / "w.txt", reads)
@@ -71,8 +91,15 @@ def test_too_short_run_fails(tmp_path):
         count_wrong_codes(str(tmp_path / "w.txt"), VDD, 144)
 
 
-def test_missing_reset_column_fails(tmp_path):
-    import os
+@pytest.mark.parametrize(
+    "case, columns", [("waves_without_ovr.txt", "v(ovr), v(rst_n)"), ("waves_without_rst_n.txt", "v(rst_n)")]
+)
+def test_missing_column_fails(case, columns):
+    with pytest.raises(MeasurementError, match=f"missing columns {re.escape(columns)}$"):
+        count_wrong_codes(os.path.join(CASES, case), VDD, 144)
 
-    with pytest.raises(MeasurementError, match="missing columns"):
-        count_wrong_codes(os.path.join(os.path.dirname(__file__), "cases", "waves_without_ovr.txt"), VDD, 144)
+
+@pytest.mark.parametrize("case", ["garbled_waves.txt", "garbled_waves_short_row.txt", "no_such_file.txt"])
+def test_garbled_table_fails(case):
+    with pytest.raises(MeasurementError):
+        count_wrong_codes(os.path.join(CASES, case), VDD, 144)

@@ -57,3 +57,11 @@ In the whole converter at the slow corner, the convert bench flagged 11 of 17 co
 ## Quarter-scale near-threshold conversions set no flag
 
 After the timer was resized, the near-threshold bench found both quarter-scale final conversions unflagged at tt and at slow (code 64 for an ideal 63), while the mid-scale ones were flagged. The search probes the first sample after the start of a run, but the back end shows only the second, so the final conversions judge a different sample. The likely cause, not yet shown by a run, is that at -0.4 V the two samples differ by more than the metastability range of the shortest timer, so the second sample decides cycle 6 cleanly. This is not fixed yet and stands in signoff/pending; the fix is to let the finals convert the sample that the search probes.
+
+## Shortest timer fired after a 1 uV decision at ss, 1.62 V, 125 C
+
+With a MIM ramp capacitor and long-channel starving devices, the timer margin bench (benches/timer_margin.py, run by hand on the cell netlists of the previous timer with the kit's ss models, 1.62 V, 125 C, res and cap high) put the shortest timer at 1311 ps against a 1 uV decision at 1198 ps, so a near-threshold input there would set no flag. The MIM ramp followed the capacitor corner, which nothing in the comparator does, and the long-channel starving devices slowed with temperature while the LVT latch did not. The ramp capacitor is now an nfet_01v8 gate (7.9 um by 4 um) and the starving devices are LVT devices of 0.15 um length, with the capacitor sized to put the shortest setting near the middle of the window between a 64 LSB and a 1 uV decision. `signoff sim signoff/sar8.toml timer_margin --corner tt,slow,fast` now gives margins of 6.25, 4.71 and 4.55 tau with the 3 sigma mismatch of both cells taken off, and doc/corners.md has the crossed cases.
+
+## Comparator threshold follows its last decision after a short reset
+
+The timer margin bench decides each input after a decision of the other sign with CKC low for 0.9 ns, and its fit finds the threshold moved toward the last decision by 59 uV at tt, 105 uV at slow and 53 uV at fast (`signoff sim signoff/sar8.toml timer_margin --corner tt,slow,fast`). The StrongARM's tail node had no reset device and started each decision from a voltage left by the last one, so a PMOS now resets it to VDD while CKC is low. The shift above remains with the tail reset in place and was not traced to a node. It is under 0.03 LSB, so it costs nothing in accuracy, and the bench fits the threshold together with the regeneration constant so that its 1 uV decision is taken from the moved threshold.
