@@ -6,11 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := sar_bootstrap sar_cdac sar_comparator sar_clkgen sar_timer sar_bitlatch sar_flaglatch
 NETLISTS := $(CELLS:%=build/%.spice)
 BACKEND := build/sar8_backend.vvp
-RUNS := build/signoff/sar8.sim.sine/spec/sine/tt
+MAIN := build/main
 
 .PHONY: all netlists test main signoff clean
 
-all: netlists $(BACKEND)
+all: netlists $(BACKEND) layout
 
 netlists: $(NETLISTS)
 
@@ -32,9 +32,17 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # Main job: sine at typical, SNDR and spectrum
+# The sine bench's own script runs at the typical corner (tt, 1.8 V, 27 C) on the schematic
+# netlists, with the kit's model header and startup file, so that it judges no row. A failed
+# simulation or measurement still stops it with a non-zero exit.
 main: all
-	signoff sim signoff/sar8.toml sine --corner tt
-	$(PYTHON) -m sar8meas.sine sine_waves.txt --first 1 --count 64 --cycles 31 --vdd 1.8 --run $(RUNS) --plot doc/sine_tt_spectrum.png
+	@mkdir -p $(MAIN)
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $(MAIN)/.spiceinit
+	printf '* tt\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n' > $(MAIN)/header.spice
+	sed -e '/^\.end$$/d' $(NETLISTS) > $(MAIN)/cells.spice
+	SIGNOFF_DIR=$(CURDIR)/$(MAIN) SIGNOFF_HEADER=$(CURDIR)/$(MAIN)/header.spice \
+	SIGNOFF_NETLIST=$(CURDIR)/$(MAIN)/cells.spice SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
+	SPICE_USERINIT_DIR=$(CURDIR)/$(MAIN) $(PYTHON) benches/sine.py --rate 16e6 --plot doc/sine_tt_spectrum.png
 
 # Whole sign-off, as CI runs it
 signoff: all
@@ -42,3 +50,29 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Drawn layout of the flag latch and its picture
+.PHONY: layout doc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/sar_flaglatch.mag
+
+# Draw the flag latch; Magic writes the .gds beside the .mag
+build/layout/sar_flaglatch.mag: layout/sar_flaglatch.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/sar_flaglatch.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/sar_flaglatch.log 2>&1
+	@grep 'sar_flaglatch:' build/layout/sar_flaglatch.log
+	@test -s $@ && test -s build/layout/sar_flaglatch.gds || { echo "Magic wrote no layout of sar_flaglatch"; exit 1; }
+
+doc: doc/sar_flaglatch.png
+
+# Picture the flag latch with KLayout
+doc/sar_flaglatch.png: build/layout/sar_flaglatch.mag layout/layout_png.py
+	klayout -zz -r layout/layout_png.py -rd gds=build/layout/sar_flaglatch.gds -rd png=$@
+
+# Crossed corners, outside CI
+# Each block's shortest bench once at the five crossed corners, into build/corners.
+.PHONY: corners
+corners: all
+	bash scripts/corners.sh

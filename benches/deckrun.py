@@ -10,9 +10,10 @@ sys.path.insert(0, ROOT)
 from sar8meas import MeasurementError  # noqa: E402
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, defines=()):
     """Write a deck into a folder, run ngspice there on one thread, and return the folder.
 
+    Each entry of defines sets an ngspice variable before the deck is read (ngspice -D).
     A non-zero exit or an error line in the log fails the run.
     """
     os.makedirs(folder, exist_ok=True)
@@ -20,8 +21,11 @@ def run_deck(folder, name, text):
     with open(path, "w") as handle:
         handle.write(text)
     log = os.path.join(folder, name + ".log")
+    command = ["ngspice"]
+    for define in defines:
+        command += ["-D", define]
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        done = subprocess.run([*command, "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if done.returncode != 0 or "rror" in open(log).read():
         raise MeasurementError(f"{name}: ngspice failed, see {log}")
     return folder

@@ -1,7 +1,9 @@
 """sar8 near-threshold bench."""
 
 import os
+import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -9,18 +11,130 @@ sys.path.insert(0, ROOT)
 
 from deckrun import run_deck  # noqa: E402
 from sar8meas import MeasurementError  # noqa: E402
-from sar8meas.nearthr import FINALS, TIGHT, TIGHT_OPTIONS, figures, read_brackets  # noqa: E402
+from sar8meas.nearthr import (  # noqa: E402
+    FINAL_STOP,
+    FLAG_EDGE,
+    LABELS,
+    MID,
+    PROBE_TIME,
+    QUARTER,
+    SEARCHES,
+    Search,
+    figures,
+    read_final,
+    read_probe,
+)
+
+# Tolerances of the judged runs of each search, and of the check 100 times tighter
+# At vntol 1e-9 and reltol 1e-4 the top plates after the MSB switching moved by 26 uV
+# between inputs 0.94 uV apart, and at tt the tighter check turned a quarter-scale decision,
+# so that the bench fails there. The quarter-scale search at 10 times tighter tolerances
+# takes about 5 minutes a step and 15 steps, beyond the sign-off's time, so it is not run.
+TOLERANCES = {
+    MID: ("vntol=1e-9 reltol=1e-4", "vntol=1e-11 reltol=1e-6"),
+    QUARTER: ("vntol=1e-9 reltol=1e-4", "vntol=1e-11 reltol=1e-6"),
+    FLAG_EDGE: ("vntol=1e-9 reltol=1e-4", None),
+}
+
+# ngspice runs at once, each on one thread
+PROCESSES = 3
+
+# skywaterpdk makes ngspice skip netlist checks that take about 20 s a run on the kit's
+# models. A step ran with and without it gave the same waveforms bit for bit.
+DEFINES = ("skywaterpdk",)
+
+# A search step stops this long after the probe time.
+STOP_MARGIN = 0.2e-9
 
 
-def compose(title, header, netlist, params, parts, options=None):
-    """Return a deck: title, models and cells, parameters, the bench parts, then any options."""
-    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".param {params}"]
-    for part in parts:
-        lines.append(open(os.path.join(ROOT, "benches", part)).read().replace("$ROOT", ROOT))
-    if options:
-        lines.append(f".options {options}")
-    lines.append(".end\n")
-    return "\n".join(lines)
+class Bench:
+    """The runs of one corner: three searches, then the final conversions and tight repeats."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder, self.header, self.netlist, self.vdd = folder, header, netlist, vdd
+        self.slots = threading.BoundedSemaphore(PROCESSES)
+        self.lock = threading.Lock()
+        self.failed = threading.Event()
+        self.parts = [open(os.path.join(ROOT, "benches", name)).read().replace("$ROOT", ROOT)
+                      for name in ("nearthr_circuit.inc", "nearthr_run.inc")]
+
+    def say(self, text):
+        """Print one progress line."""
+        with self.lock:
+            print(f"nearthr: {text}", flush=True)
+
+    def deck(self, title, vd, tsel1, stop, tolerances):
+        """Return the deck of one run; runs differ only in input, timer, stop time and tolerances."""
+        circuit, analysis = self.parts
+        return "\n".join([
+            f"* sar8 near-threshold {title}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".param vd={vd:.17e} tsel1v={'{vdd}' if tsel1 else 0} tsel0v=0",
+            circuit,
+            f".options {tolerances}",
+            analysis.replace("$STOP", f"{stop * 1e9:.3f}n"),
+            ".end\n",
+        ])
+
+    def run(self, label, name, vd, tsel1, stop, tolerances):
+        """Run one deck in a folder of its own, and return its waveform file."""
+        folder = os.path.join(self.folder, label, name)
+        with self.slots:
+            if self.failed.is_set():
+                raise MeasurementError(f"{label} {name}: not run, another part of the bench failed")
+            run_deck(folder, name, self.deck(f"{label} {name}", vd, tsel1, stop, tolerances), DEFINES)
+        return os.path.join(folder, "nearthr_waves.txt")
+
+    def search(self, label):
+        """Bracket one threshold or edge with steps that stop after the cycle under test."""
+        ideal, cycle, tsel1 = SEARCHES[label]
+        search, probes = Search(label, ideal), {}
+        vd = search.next()
+        while vd is not None:
+            name = f"step{len(probes) + 1:02d}"
+            path = self.run(label, name, vd, tsel1, PROBE_TIME[cycle] + STOP_MARGIN, TOLERANCES[label][0])
+            probe = read_probe(path, self.vdd, cycle)
+            search.add(vd, probe)
+            probes[vd] = probe
+            self.say(f"{label} {name}: input {(vd - ideal) * 1e6:+.4f} uV from ideal, raw bit {probe['decision']}, "
+                     f"flag {probe['flag']}, comparator input {probe['residue'] * 1e6:+.3f} uV, "
+                     f"decided {probe['decide_s'] * 1e12:.1f} ps after its clock rose")
+            vd = search.next()
+        self.say(f"{LABELS[label]}: bracket {(search.high - search.low) * 1e6:.4f} uV after {len(probes)} steps")
+        return search.low, search.high, probes
+
+    def finish(self, label):
+        """Run one search and its conversions; a failure stops the runs not yet started."""
+        try:
+            return self.convert(label)
+        except Exception:
+            self.failed.set()
+            raise
+
+    def convert(self, label):
+        """Search, then convert on each side and, at a threshold, repeat both at tighter tolerances."""
+        _, cycle, tsel1 = SEARCHES[label]
+        low, high, probes = self.search(label)
+        judged, tight = TOLERANCES[label]
+        jobs = [(side, vd, "tight", PROBE_TIME[cycle] + STOP_MARGIN, tight) for side, vd in ((0, low), (1, high))]
+        if tight is None:
+            jobs = []
+        jobs += [(side, vd, "final", FINAL_STOP, judged) for side, vd in ((0, low), (1, high))]
+
+        def one(job):
+            side, vd, kind, stop, tolerances = job
+            name = f"{kind}_{'above' if side else 'below'}"
+            path = self.run(label, name, vd, tsel1, stop, tolerances)
+            record = read_final(path, self.vdd, cycle) if kind == "final" else read_probe(path, self.vdd, cycle)
+            if kind == "final" and (record["decision"], record["flag"]) != (probes[vd]["decision"], probes[vd]["flag"]):
+                raise MeasurementError(f"{label} {name}: the raw bit or flag differs from the search step at its input")
+            self.say(f"{label} {name}: raw bit {record['decision']}, flag {record['flag']}"
+                     + (f", code {record['code']}, OVR {record['ovr']}" if kind == "final" else ""))
+            return kind, side, vd, record
+
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            return list(pool.map(one, jobs))
 
 
 def main():
@@ -32,35 +146,27 @@ def main():
         print(f"nearthr: signoff environment missing: {error}", file=sys.stderr)
         return 1
 
+    # Run the three searches side by side, at most three ngspice runs at once
+    bench = Bench(folder, header, netlist, vdd)
+    bench.say(f"searching {', '.join(LABELS[label] for label in SEARCHES)}, {PROCESSES} runs at a time")
     try:
-        # Search the thresholds and the flag edge in one session
-        print("nearthr: searching")
-        search = compose("sar8 near-threshold search", header, netlist, "vd=0 tsel1v=0 tsel0v=0",
-                         ["nearthr_circuit.inc", "nearthr_search.inc"])
-        run_deck(folder, "search", search)
-        brackets, failures = read_brackets(os.path.join(folder, "nearthr_brackets.txt"))
-        if failures:
-            raise MeasurementError(f"{failures} steps of the search failed, see search.log")
-
-        # Convert once on each side of each bracket, two decks at a time
-        def convert(final, options=None):
-            name, label, side, tsel1 = final
-            vd = brackets[label][side]
-            params = f"vd={vd:.12e} tsel1v={vdd * tsel1:.3f} tsel0v=0"
-            deck = compose(f"sar8 near-threshold conversion {name}", header, netlist, params,
-                           ["nearthr_circuit.inc", "nearthr_convert.inc"], options)
-            return os.path.join(run_deck(os.path.join(folder, name), name, deck), "nearthr_waves.txt")
-
-        print(f"nearthr: converting at {len(FINALS)} inputs, and {len(TIGHT)} again at tighter tolerances")
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            waves = list(pool.map(convert, FINALS))
-            tight = list(pool.map(lambda final: convert(final, TIGHT_OPTIONS), TIGHT))
-        lines, values = figures(brackets, waves, vdd, tight)
+        with ThreadPoolExecutor(max_workers=len(SEARCHES)) as pool:
+            results = dict(zip(SEARCHES, pool.map(bench.finish, SEARCHES)))
+        finals, tight = {}, {}
+        for label, runs in results.items():
+            for kind, side, vd, record in runs:
+                if kind == "final":
+                    finals[(label, side)] = (vd, record)
+                else:
+                    tight[(label, side)] = record
+        lines, values = figures(finals, tight)
     except MeasurementError as error:
         print(f"nearthr: {error}", file=sys.stderr)
         return 1
     for line in lines:
-        print(f"nearthr: {line}")
+        bench.say(line)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.say(f"ngspice CPU {(used.ru_utime + used.ru_stime) / 60:.1f} min")
     for name, value in values:
         print(f"{name} = {value}")
     return 0

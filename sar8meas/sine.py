@@ -1,15 +1,27 @@
 """Figures of the sine benches."""
 
 import argparse
+import io
 import os
 import sys
-
-import numpy as np
 
 from . import MeasurementError
 from .conversions import WAVE_COLUMNS, read_conversions, report
 from .spectrum import plot_spectrum, sndr_db
 from .waves import bench_path, read_table
+
+
+def measure(path, vdd, first, count, cycles, plot=None):
+    """Return the conversions, the SNDR and a line for each conversion; write the plot if asked."""
+    result = read_conversions(read_table(path, WAVE_COLUMNS), vdd, first, count)
+    sndr = sndr_db(result["code"], cycles)
+    text = io.StringIO()
+    report(result, text)
+    lines = text.getvalue().splitlines()
+    if plot:
+        plot_spectrum(result["code"], plot, f"sar8 sine, {count} conversions, SNDR {sndr:.1f} dB")
+        lines.append(f"spectrum written to {plot}")
+    return result, sndr, lines
 
 
 def main(argv=None):
@@ -25,15 +37,12 @@ def main(argv=None):
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         path = os.path.join(args.run, args.waves) if args.run else bench_path(args.waves)
-        result = read_conversions(read_table(path, WAVE_COLUMNS), vdd, args.first, args.count)
-        sndr = sndr_db(result["code"], args.cycles)
+        result, sndr, lines = measure(path, vdd, args.first, args.count, args.cycles, args.plot)
     except (MeasurementError, KeyError, ValueError) as error:
         print(f"sine: {error}", file=sys.stderr)
         return 1
-    report(result, sys.stdout)
-    if args.plot:
-        plot_spectrum(result["code"], args.plot, f"sar8 sine, {args.count} conversions, SNDR {sndr:.1f} dB")
-        print(f"sine: spectrum written to {args.plot}")
+    for line in lines:
+        print(line)
     print(f"sndr_db = {sndr:.2f}")
     print(f"flagged_fraction = {result['ovr'].mean():.4f}")
     return 0

@@ -53,3 +53,56 @@ def test_not_finite_fails():
     record[5] = np.nan
     with pytest.raises(MeasurementError):
         sndr_db(record)
+
+
+def write_sine_waves(path, codes_of, count=66, vdd=1.8, period=62.5e-9, high=15.625e-9, first_rise=20e-9):
+    """Write a wrdata-style table of a sine record whose conversion n shows codes_of(ideal)[n]."""
+    from sar8meas.conversions import WAVE_COLUMNS, ideal_code
+
+    step = 0.25e-9
+    time = np.arange(0, first_rise + (count + 3) * period, step)
+    phase = (time - first_rise) % period
+    clk = np.where((time >= first_rise) & (phase < high), vdd, 0.0)
+    falls = first_rise + np.arange(count) * period + high
+    vdiff = 0.8 * 10 ** (-1 / 20) * np.sin(2 * np.pi * 31 / 64 * (time - falls[0]) / period + 0.2)
+    sampled = np.interp(falls, time, vdiff)
+    codes = codes_of(ideal_code(sampled))
+    dout = np.zeros((8, len(time)))
+    for index, code in enumerate(codes):
+        shown = time >= first_rise + (index + 2) * period + 0.5e-9
+        for bit in range(8):
+            dout[7 - bit, shown] = vdd * (code >> bit & 1)
+    columns = [clk, 0.9 + vdiff / 2, 0.9 - vdiff / 2, *dout, np.zeros_like(time)]
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time", *WAVE_COLUMNS]) + "\n")
+        for row in zip(time, *columns):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_sine_measure_known_answer(tmp_path):
+    from sar8meas.sine import measure
+
+    print("measuring a synthetic record of ideal codes")
+    path = tmp_path / "sine_waves.txt"
+    write_sine_waves(path, lambda codes: codes)
+    result, sndr, lines = measure(str(path), 1.8, 1, 64, 31)
+    assert np.array_equal(result["code"], result["ideal"])
+    assert 45.0 < sndr < 52.0
+    assert len(lines) == 64
+    assert result["ovr"].mean() == 0
+
+
+def test_sine_measure_sees_a_stuck_bit(tmp_path):
+    from sar8meas.sine import measure
+
+    path = tmp_path / "sine_waves.txt"
+    write_sine_waves(path, lambda codes: codes | 4)
+    _, sndr, _ = measure(str(path), 1.8, 1, 64, 31)
+    assert sndr < 35.0
+
+
+def test_sine_measure_of_missing_table_fails(tmp_path):
+    from sar8meas.sine import measure
+
+    with pytest.raises(MeasurementError):
+        measure(str(tmp_path / "none.txt"), 1.8, 1, 64, 31)
