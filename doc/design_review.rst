@@ -61,7 +61,8 @@ or test of this project that covers each finding; a bench named there runs in
      - blocks near_threshold_flag
      - The search is steered by the raw decision of the cycle under test (bit latch 7 or 6,
        probed), and DOUT and flags are judged only in the final conversions.
-     - nearthr
+     - nearthr (each final conversion saves the raw bit and flag of the cycle under test, and
+       the bench fails unless the side below decides 0 and the side above 1)
    * - DR7
      - A start-up deck from the all-zero point never sees two hot state bits, flags set at
        power-up, or both rails of a bit latch set.
@@ -116,3 +117,96 @@ or test of this project that covers each finding; a bench named there runs in
        the release, so DOUT keeps 0x80 with OVR until a real conversion has passed. RST_N
        may be released at any time.
      - reset (release with CLK parked, row reset_release), startup (start clock_parked)
+
+Review of the first whole converter
+-----------------------------------
+
+The first whole converter on schematics was read as netlists and decks, and its timer,
+comparator and near-threshold cases were run again on its cell netlists. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 40 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The timer did not track the comparator. At ss, 1.62 V, 125 C with capacitors high the
+       shortest setting fired after a 1 uV decision, because the MIM ramp followed the
+       capacitor corner and the long-channel starving devices slowed with temperature while the
+       LVT latch did not.
+     - blocks near_threshold_flag at a legal operating point
+     - An nfet_01v8 gate as the ramp capacitor and LVT starving devices of 0.15 um length, the
+       shortest setting near the middle of its window, with at least 3 tau on each side after
+       3 sigma mismatch of both cells.
+     - timer_margin (rows timer_margin and timer_metastable_range at every corner); the
+       crossed corners in doc/corners.md are hand runs of ``make corners``, outside CI
+   * - L2
+     - The near-threshold search probed the first sample from a DC operating point that the
+       running converter never reaches, while DOUT showed the second, so both quarter-scale
+       finals decided bit 6 as 1 and neither was flagged.
+     - blocks near_threshold_flag, bracket and error
+     - Every search step runs the final deck's circuit, history, time step and tolerances and
+       stops after the cycle under test of the sample that DOUT shows. The finals save the
+       raw bit and flag, and a decision that moves at 100 times tighter tolerances fails the
+       bench. The comparator's tail is reset while CKC is low.
+     - nearthr (its rows stay in signoff/pending while the quarter-scale decision moves at
+       tighter tolerances)
+   * - L3
+     - The sine benches took their comparator noise from a hand-run deck of a hand copy of the
+       input stage, injected it through an ideal VCVS and 5 fF on each top plate, which gave
+       them another gain than the other benches, and stepped it through the whole run.
+     - degrades the SNDR rows' evidence
+     - .noise of the input stage read from the comparator netlist as signed off, at the same
+       corner inside the sine bench, two seeded sources through 1 fF on each top plate in every
+       whole-converter bench (benches/topplate.inc), steps inside the conversion windows only.
+     - sine, sine24
+   * - L4
+     - The measurement tests passed a sample taken on the rising CLK edge, a worst bracket
+       taken from one pair, a missing tight repeat and a worst pick over one order, and one
+       assertion called no product code. The reset test looked for X at 14 instants only.
+     - a slip would pass CI
+     - Test inputs that change during tracking, unequal values in both orders, a required
+       repeat, and a monitor of DOUT and OVR on every change from the first reset on.
+     - tests, reset
+   * - L5
+     - CI took 60 minutes on 8 cores for the schematic alone.
+     - a CI time-out blocks every change
+     - Searches that stop after the cycle under test and start near the threshold, three
+       searches side by side, the sine noise stepped only in the windows. The wall time is
+       printed by .ci/run and stands in the README.
+     - .ci/run
+   * - L6
+     - The comparator uses about 0.9 pJ a decision against its 0.2 pJ budget.
+     - degrades the power margin
+     - Left for the work beyond the specification; the power row is met.
+     - sine (power_uw)
+   * - L7
+     - The power row's figure leaves out the back end, which runs as logic in d_cosim.
+     - the figure is low by the back end's share
+     - The README says so beside the figure. The back end's share is to come from the flow's
+       power report.
+     - README results table; signoff/pending (flow rows)
+   * - L8
+     - This table named hand-run characterisation decks and a bench that did not show its
+       case as covers, and gave kref as 1.019; the design failures gave figures with no run.
+     - misleads a reader
+     - Covers name the sign-off benches, and a hand-run deck says so. Each failure names its
+       run.
+     - this table, doc/failures.md
+   * - L9
+     - kref must be 1 + Cp/Ctot of the converter as it is signed off, drawn comparator included.
+     - blocks function_tt after extraction
+     - kref stays 1.026 from the typical schematic convert run until the comparator is drawn,
+       then is derived again from the typical convert run.
+     - convert; signoff/pending (kref_extracted)
+   * - L10
+     - The README's main job stopped with exit 2 on a fresh clone, because the sine run has no
+       model figure yet, so the spectrum plot never ran.
+     - the main job fails for a new user
+     - ``make main`` runs the sine bench's own script at tt with the kit's model header, judges
+       no row, and stops on any failed simulation.
+     - ``make main``

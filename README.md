@@ -73,11 +73,11 @@ kref is 1 + Cp/Ctot of the typical schematic. The CDAC alone gives Cp/Ctot = 1.9
 |---|---|---|
 | sar_bootstrap | cells/sar_bootstrap.sch | Bootstrapped NMOS switch with a MIM boost capacitor and its clock drivers |
 | sar_cdac | cells/sar_cdac.sch | One side: 128 cap_mim_m3_1 units of 2 um x 2 um in groups of 64 to 1 plus a dummy, bottom-plate switches and drivers |
-| sar_comparator | cells/sar_comparator.sch | StrongARM with LVT cross-coupled pairs, NOR SR latch, VALID from the StrongARM outputs |
+| sar_comparator | cells/sar_comparator.sch | StrongARM with LVT cross-coupled pairs and every internal node reset (the tail too), NOR SR latch, VALID from the StrongARM outputs |
 | sar_clkgen | cells/sar_clkgen.sch | Self-timed loop: CKC, one-hot state stepped when VALID falls, settling delay, DONE, RSTL |
-| sar_timer | cells/sar_timer.sch | Current-starved ramp started by CKC, TSEL-weighted starving devices driven to the rails |
+| sar_timer | cells/sar_timer.sch | Current-starved ramp started by CKC: an nfet_01v8 gate as the ramp capacitor and short-channel LVT starving devices, TSEL-weighted and driven to the rails, so that the delay follows the comparator's decision time |
 | sar_bitlatch | cells/sar_bitlatch.sch | Transparent decision latch and loaded latch, driving the 3-level switch controls |
-| sar_flaglatch | cells/sar_flaglatch.sch | NAND3 of TOUT, CKC and S<k> into a set-reset latch |
+| sar_flaglatch | cells/sar_flaglatch.sch, layout/sar_flaglatch.tcl | NAND3 of TOUT, CKC and S<k> into a set-reset latch; drawn, and simulated extracted in every bench |
 | sar8 | spice/sar8.spice | The level above: wiring, estimated wire loads, and the back end through d_cosim |
 | sar8_backend | rtl/sar8_backend.sv | Reset synchroniser, raw register, correction encoder and output register |
 
@@ -87,17 +87,19 @@ kref is 1 + Cp/Ctot of the typical schematic. The CDAC alone gives Cp/Ctot = 1.9
 |---|---|---|---|
 | convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 5.5 min |
 | startup | benches/startup.py | Four runs of six conversions after RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N | 13.5 min (four decks, two at a time) |
-| nearthr | benches/nearthr.py | TSEL 00: bisection of the mid-scale and quarter-scale thresholds from +-4 LSB to under 1 uV, steered by bit latch 7 or 6, then a conversion on each side; TSEL 10: bisection onto the edge of flag 7 and a conversion on each side; the mid-scale pair again with tolerances 10 times tighter | 46 min (34 min wall) |
-| sine | benches/sine.sp | 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s; SNDR, power and flagged fraction | 25 min (11.7 min alone) |
-| sine24 | benches/sine24.sp | The same at 24 MS/s (11.6 MHz) | 22.7 min |
+| nearthr | benches/nearthr.py | TSEL 00: bisection of the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6; TSEL 10: bisection onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | see below |
+| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows; SNDR, power and flagged fraction | see below |
+| sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | see below |
+| timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln(v - offset) gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | see below |
 | offset | benches/offset.sp | Comparator with both CDAC sides as its load, bisection of the input offset; 30 mismatch samples | not timed |
 | cdac | benches/cdac.sp | Both CDAC sides, the charge of each group switched in turn, DNL from the weights; 30 mismatch samples | not timed |
 | closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 4.6 min |
-| reset | tb/sar8_backend_reset_tb.sv | Icarus reset test of the back end: power-up in reset, release with CLK parked, reset while running, release next to an edge | seconds |
+| reset | tb/sar8_backend_reset_tb.sv | Icarus reset test of the back end: power-up in reset, release with CLK parked, reset while running, release next to an edge; DOUT and OVR are watched for X or Z at every change from the first assertion of reset | seconds |
+| flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | under a minute |
 
 The CPU column is the user time of the tt run named under Results, on one thread per ngspice run. Those runs shared the 8 cores with about 17 other simulations, which made each about twice as slow as alone: the sine bench alone took 11.7 minutes. The whole sign-off runs every whole-converter bench at the three corners side by side, and .ci/run prints its wall time.
 
-The sine benches add the comparator's noise as a seeded random source coupled onto the top plates, because ngspice devices are silent in transient. Its size, 0.57 mV rms, is the largest of the three corner estimates from .noise of the comparator's input stage (benches/char/comparator_noise.sp: 0.38 mV at tt, 0.27 mV at slow, 0.57 mV at fast), and it is used at every corner.
+The sine benches add the comparator's noise as seeded sources coupled onto the top plates through 1 fF each (benches/topplate.inc, which every whole-converter bench carries), because ngspice devices are silent in transient. Its size is an estimate from .noise of the comparator's input stage, taken from the comparator netlist as signed off and biased as in its integration phase, at the bench's own corner. ngspice has no periodic noise analysis, so the figure is an estimate and the bench prints it.
 
 The characterisation decks in benches/char are run by hand with the kit's model header. They are not part of the sign-off.
 
@@ -110,6 +112,7 @@ The characterisation decks in benches/char are run by hand with the kit's model 
 | rtl, sim, tb | the back end, its d_cosim wrapper and its reset test |
 | benches | the sign-off benches and the characterisation decks |
 | sar8meas | measurement code (conversions, SNDR, DNL, start-up, near-threshold figures) |
+| layout | the Magic script of each drawn cell and the script of its picture |
 | tests | its tests, with test inputs in tests/cases and planted faults in tests/faults |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | the design review, the design failures and the spectrum plot, which `make main` writes |
+| signoff | the configurations (sar8 and each drawn cell), the locked limits and the pending list |
+| doc | the design review, the design failures, the crossed corners, the spectrum plot (which `make main` writes) and the pictures of the drawn cells |

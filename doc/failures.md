@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the sar8 was built, with its cause and its fix.
+Each entry is a failure met while the sar8 was built, with its cause and its fix. The figures come from the schematic netlists of the time, and each names the bench or the hand-run characterisation deck (benches/char) that gave it. A figure that no kept run gave is marked as such.
 
 ## Comparator regeneration too slow at the slow corner
 
@@ -8,7 +8,7 @@ The first StrongARM, with ordinary cross-coupled devices, regenerated with a tim
 
 ## Hysteresis from the SR latch
 
-An SR latch of NAND gates tied straight to the StrongARM outputs loaded them according to the held state and gave about 3 mV of hysteresis. The SR latch is now a NOR latch fed through inverters, so the StrongARM outputs see the same load in either state.
+An SR latch of NAND gates tied straight to the StrongARM outputs loaded them according to the held state and gave about 3 mV of hysteresis (from a comparator run that was not kept). The SR latch is now a NOR latch fed through inverters, so the StrongARM outputs see the same load in either state.
 
 ## Comparator noise deck found no balanced operating point
 
@@ -16,7 +16,7 @@ The first noise deck ran .noise on the clocked comparator, whose DC operating po
 
 ## Flag 7 set by the stand-in timer
 
-A whole-converter run with a stand-in timer of about 0.5 ns gave 0x80 with OVR for every input, because flag 7 was set in every conversion. The sar_timer cell sets its shortest delay from the comparator's own decision time, above t(64 LSB) at every corner.
+A whole-converter run with a stand-in timer of about 0.5 ns (not kept) gave 0x80 with OVR for every input, because flag 7 was set in every conversion. The sar_timer cell sets its shortest delay from the comparator's own decision time, above t(64 LSB) at every corner.
 
 ## Wrong full-scale codes from the reference factor
 
@@ -24,7 +24,7 @@ With kref = 1.03, the convert bench read 247 for the centre of code 248 and 9 fo
 
 ## d_cosim runs only the first analysis of an ngspice session
 
-A near-threshold deck that searched with alter and tran in one session lost the back end after the first analysis (Icarus reported 0 inputs and 0 outputs), so DOUT stayed undefined. Later, with three corners searching side by side, each session stopped for good after a dozen analyses, waiting on the dead co-simulation. The top level is now split into the transistor core (sar8_core) and the converter (sar8, the core and the back end). The search runs the core alone and reads the raw latches, and each full conversion runs as a deck of its own.
+An earlier near-threshold deck that searched with alter and tran in one session lost the back end after the first analysis (Icarus reported 0 inputs and 0 outputs), so DOUT stayed undefined. Later, with three corners searching side by side, each session stopped for good after a dozen analyses, waiting on the dead co-simulation. The top level is now split into the transistor core (sar8_core) and the converter (sar8, the core and the back end). The search runs the core alone and reads the raw latches, and each full conversion runs as a deck of its own.
 
 ## Random steps stopped the sine bench
 
@@ -56,7 +56,11 @@ In the whole converter at the slow corner, the convert bench flagged 11 of 17 co
 
 ## Quarter-scale near-threshold conversions set no flag
 
-After the timer was resized, the near-threshold bench found both quarter-scale final conversions unflagged at tt and at slow (code 64 for an ideal 63), while the mid-scale ones were flagged. The search probes the first sample after the start of a run, but the back end shows only the second, so the final conversions judge a different sample. The likely cause, not yet shown by a run, is that at -0.4 V the two samples differ by more than the metastability range of the shortest timer, so the second sample decides cycle 6 cleanly. This is not fixed yet and stands in signoff/pending; the fix is to let the finals convert the sample that the search probes.
+After the timer was resized, the near-threshold bench found both quarter-scale final conversions unflagged at tt and at slow (code 64 for an ideal 63), while the mid-scale ones were flagged. The search probed the first sample after the start of a run, but the back end shows only the second, so the final conversions judged a different sample whose cycle-6 input differed by about 165 uV. Every search step now runs the final deck, history included, and stops after the cycle under test of the second sample. In `signoff sim signoff/sar8.toml nearthr --corner tt` on the new timer, both quarter-scale finals 0.94 uV apart were flagged and read 64 with OVR, with raw bit 6 at 0 below and 1 above.
+
+## Quarter-scale decision moved with tighter tolerances
+
+In the same tt run, the quarter-scale conversion just above the threshold decided bit 6 as 0 when it was repeated with vntol and reltol 100 times tighter, so the bench failed. At vntol 1e-9 and reltol 1e-4 the top plates after the MSB switching moved by 26 uV between inputs 0.94 uV apart, so those tolerances do not resolve a 1 uV bracket after the first cycle. The mid-scale decisions held. A search at 10 times tighter tolerances took about 5 minutes a step in a hand run, and the quarter-scale search needs about 15 steps from the ideal threshold, which is beyond the sign-off's time. This is not fixed, and the three near-threshold rows stay in signoff/pending. The fix is a quarter-scale search that starts from an estimate of the threshold, so that fewer steps run at the tighter tolerances.
 
 ## Shortest timer fired after a 1 uV decision at ss, 1.62 V, 125 C
 
