@@ -26,13 +26,13 @@ from sar8meas.nearthr import (  # noqa: E402
 )
 
 # Tolerances of the judged runs of each search, and of the check 100 times tighter
-# At vntol 1e-9 and reltol 1e-4 the top plates after the MSB switching moved by 26 uV
-# between inputs 0.94 uV apart, and at tt the tighter check turned a quarter-scale decision,
-# so that the bench fails there. The quarter-scale search at 10 times tighter tolerances
-# takes about 5 minutes a step and 15 steps, beyond the sign-off's time, so it is not run.
+# At reltol 1e-4 the top plates after the MSB switching moved by 26 uV between inputs
+# 0.94 uV apart, and the check turned a quarter-scale decision, so that search runs at
+# reltol 1e-5. Its vntol stays at 1e-9, since at 1e-12 the check's first time point fails
+# to converge on the reference nodes.
 TOLERANCES = {
     MID: ("vntol=1e-9 reltol=1e-4", "vntol=1e-11 reltol=1e-6"),
-    QUARTER: ("vntol=1e-9 reltol=1e-4", "vntol=1e-11 reltol=1e-6"),
+    QUARTER: ("vntol=1e-9 reltol=1e-5", "vntol=1e-11 reltol=1e-7"),
     FLAG_EDGE: ("vntol=1e-9 reltol=1e-4", None),
 }
 

@@ -108,6 +108,7 @@ def test_tight_repeats_are_100_times_tighter():
         assert sorted(judged) == sorted(tight) == ["reltol", "vntol"]
         for name in judged:
             assert float(judged[name]) / float(tight[name]) == pytest.approx(100)
+    assert tolerances[FLAG_EDGE][1] is None
 
 
 # Probes of the raw latches

@@ -15,38 +15,51 @@ While CLK is high the bootstrapped switches track the inputs onto the CDAC top p
 
 ## Results
 
-Figures from `signoff sim signoff/sar8.toml BENCH --corner CORNER` on the schematics of every block (no block is drawn yet), with the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low).
+Every figure below comes from the transistor netlists of the cells: the schematics, with the flag latch extracted from its drawn layout (capacitance only), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low). No figure comes from a model yet. The last column names the run, from the list under the table.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 0 LSB | 1 LSB | 1 LSB | convert |
-| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | convert |
-| startup: wrong codes after four starts | 0 | 0 | 0 | 0 | startup |
-| near_threshold_bracket | 1 uV | 0.763 uV | 0.763 uV | 0.763 uV | nearthr |
-| near_threshold_flag: final conversions with no flag | 0 | 2 (pending) | 2 (pending) | 0 | nearthr |
-| near_threshold_error | 1 LSB | 1 LSB | 1 LSB | 0 LSB | nearthr |
-| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 47.7 dB | 47.6 dB | 48.4 dB | sine |
-| flagged fraction of the sine (no limit) | | 0 | 0 | 0 | sine |
-| power: supply and references at 16 MS/s | 500 uW at tt | 291 uW | 228 uW | 483 uW | sine |
-| sndr_24msps (stretch) | 41 dB | 48.1 dB | 48.1 dB | 46.6 dB | sine24 |
-| offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV | | | offset |
-| cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.045 LSB | | | cdac |
-| window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | closewin |
-| logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | reset (Icarus) |
+| Row | Limit | tt | slow | fast | Netlist | Run |
+|---|---|---|---|---|---|---|
+| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, flag latch extracted | A |
+| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | schematic, flag latch extracted | A |
+| startup: wrong codes after four starts | 0 | 0 | 0 | 0 | schematic, flag latch extracted | B (tt), A (slow, fast) |
+| near_threshold_bracket, near_threshold_flag, near_threshold_error | 1 uV, 0, 1 LSB | not measured: the bench fails (pending) | | | schematic, flag latch extracted | C |
+| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.9 dB | 47.8 dB | 48.1 dB | schematic | D |
+| comparator noise used by the sine bench, an estimate from .noise (no limit) | | 368 uV | 262 uV | 532 uV | schematic | D |
+| flagged fraction of the sine (no limit) | | 0 | 0 | 0 | schematic | D |
+| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 336 uW | 262 uW | 546 uW | schematic | D |
+| sndr_24msps (stretch) | 41 dB | 48.7 dB | 47.1 dB | | schematic | D |
+| timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 6.25 tau | 4.71 tau | 4.55 tau | schematic, flag latch extracted | E |
+| timer_metastable_range: at the nominal timer | 1/16 LSB | 7.5e-8 LSB | 8.4e-10 LSB | 9.8e-6 LSB | schematic, flag latch extracted | E |
+| offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV | | | schematic; the extracted figure waits for the drawn comparator | F |
+| cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.045 LSB | | | schematic | G |
+| window_close: changes between CLK rise and RSTL | 0 | in run A | in run A | in run A | schematic | A |
+| shortest_pulse: shortest set pulse of the flag latch | 100 ps | 68.5 ps | 93.9 ps | 57.4 ps | extracted | H |
+| logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | Icarus | I |
 
-Every figure above is from the schematic netlists, not from a model or an extracted layout. The whole-converter figures come from the runs of `signoff sim signoff/sar8.toml BENCH --corner CORNER` made after the timer's last resizing (sine24 at tt, slow and fast, convert, startup, sine, closewin and nearthr). The offset and CDAC figures come from `signoff sim signoff/sar8.toml offset --corner tt` and `... cdac --corner tt`, each with its 30 fixed-seed mismatch samples; their blocks have not changed since. The reset figures come from `signoff sim signoff/sar8.toml reset`. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending with the drawn cells.
+Runs:
+- A: the clean-clone run of `.ci/run` at commit fe333ad (`signoff run signoff/sar8.toml`), whose convert and startup runs had ended when these figures were read; the README was written before the whole run ended.
+- B: `signoff sim signoff/sar8.toml startup --corner tt`.
+- C: `signoff sim signoff/sar8.toml nearthr --corner tt`, hand runs with the sign-off's cells. Both mid-scale and both quarter-scale finals were flagged within brackets of 0.94 uV (codes 128 and 64 with OVR). At reltol 1e-4 the quarter-scale decision above its threshold changed when repeated at 100 times tighter tolerances; at reltol 1e-5 the search takes more than the sign-off's 60 minutes a corner, as signoff/pending says.
+- D: `signoff sim signoff/sar8.toml sine --corner CORNER` and `... sine24 --corner CORNER` at tt, slow and fast (sine24 at fast had not ended).
+- E: `signoff sim signoff/sar8.toml timer_margin --corner tt,slow,fast`.
+- F: `signoff sim signoff/sar8.toml offset --corner tt`, 30 fixed-seed samples, after the comparator's tail reset.
+- G: `signoff sim signoff/sar8.toml cdac --corner tt`, 30 fixed-seed samples, from before this timer and comparator; the CDAC has not changed since.
+- H: `signoff run signoff/sar_flaglatch.toml`, which also holds the flag latch to zero DRC errors and an LVS match.
+- I: `signoff sim signoff/sar8.toml reset`.
+
+The power figure leaves out the back end, which runs as logic through d_cosim and draws no current in ngspice. Its share is to come from the flow's power report, which is not built yet. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending with the cells not yet drawn. doc/corners.md gives the crossed corners, which you run with `make corners` outside CI.
 
 A row in signoff/pending is not met or not built; `signoff run` prints every row with its figure.
 
 ## Running it
 
-You need the tools that the workplace image carries (xschem, ngspice 45 with Icarus Verilog's libvvp for d_cosim, Icarus Verilog, Yosys and signoff) and the SKY130 kit under `$PDK_ROOT`. The set-up script installs the rest (make, rsync and the Python packages of requirements.txt).
+You need the tools that the workplace image carries (xschem, ngspice 45 with Icarus Verilog's libvvp for d_cosim, Icarus Verilog, Yosys, Magic, netgen, KLayout and signoff) and the SKY130 kit under `$PDK_ROOT`. The set-up script installs the rest (make, rsync and the Python packages of requirements.txt).
 
-Run the main job, the sine bench at typical with its SNDR and a spectrum plot in doc/sine_tt_spectrum.png:
+Run the main job, the sine bench's own script at typical with its SNDR and a spectrum plot in doc/sine_tt_spectrum.png. It judges no row, stops on any failed simulation, and takes about 35 minutes on one core:
 
     bash scripts/setup.sh && make main
 
-Pass the tests (the measurement code's tests, after every netlist and the back end are built from source):
+Pass the tests (the measurement code's tests, after every netlist, the drawn layout and the back end are built from source):
 
     bash scripts/setup.sh && make test
 
@@ -83,21 +96,21 @@ kref is 1 + Cp/Ctot of the typical schematic. The CDAC alone gives Cp/Ctot = 1.9
 
 ## Benches
 
-| Bench | File | What it runs | CPU at tt |
+| Bench | File | What it runs | CPU on one core |
 |---|---|---|---|
-| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 5.5 min |
-| startup | benches/startup.py | Four runs of six conversions after RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N | 13.5 min (four decks, two at a time) |
-| nearthr | benches/nearthr.py | TSEL 00: bisection of the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6; TSEL 10: bisection onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | see below |
-| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows; SNDR, power and flagged fraction | see below |
-| sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | see below |
-| timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln(v - offset) gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | see below |
-| offset | benches/offset.sp | Comparator with both CDAC sides as its load, bisection of the input offset; 30 mismatch samples | not timed |
-| cdac | benches/cdac.sp | Both CDAC sides, the charge of each group switched in turn, DNL from the weights; 30 mismatch samples | not timed |
-| closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 4.6 min |
+| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 8.3 min at ss 125 C, 14.4 min at ff -40 C (crossed cases) |
+| startup | benches/startup.py | Four runs of six conversions after RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N | 13.5 min at tt, an earlier timer (four decks, two at a time) |
+| nearthr | benches/nearthr.py | TSEL 00: bisection of the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6; TSEL 10: bisection onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | about 120 min of runs at tt, three at a time, 62 min wall (run C) |
+| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows; SNDR, power and flagged fraction | 34.6 min at tt, 43.6 min at slow (run D) |
+| sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | 33.0 min at tt, 37.2 min at slow (run D) |
+| timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln(v - offset) gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | 6.0 to 6.7 min (crossed cases) |
+| offset | benches/offset.sp | Comparator with both CDAC sides as its load, bisection of the input offset; 30 mismatch samples | about 2 min a sample (five samples at tt in 10.1 min) |
+| cdac | benches/cdac.sp | Both CDAC sides, the charge of each group switched in turn, DNL from the weights; 30 mismatch samples | about 1 min a sample (three samples in 2.7 to 4.0 min) |
+| closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 7.5 to 8.6 min (crossed cases) |
 | reset | tb/sar8_backend_reset_tb.sv | Icarus reset test of the back end: power-up in reset, release with CLK parked, reset while running, release next to an edge; DOUT and OVR are watched for X or Z at every change from the first assertion of reset | seconds |
-| flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | under a minute |
+| flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | 0.5 to 0.7 min; its whole configuration 1.8 min |
 
-The CPU column is the user time of the tt run named under Results, on one thread per ngspice run. Those runs shared the 8 cores with about 17 other simulations, which made each about twice as slow as alone: the sine bench alone took 11.7 minutes. The whole sign-off runs every whole-converter bench at the three corners side by side, and .ci/run prints its wall time.
+The CPU column is the user time that `time` gave for runs of this design, each sharing the 8 cores with 10 to 20 other simulations, which makes a run up to twice as slow as alone. The crossed cases are the runs of doc/corners.md, and the letters name runs of the results table. The whole sign-off runs every bench at the three corners side by side, and .ci/run prints its wall time.
 
 The sine benches add the comparator's noise as seeded sources coupled onto the top plates through 1 fF each (benches/topplate.inc, which every whole-converter bench carries), because ngspice devices are silent in transient. Its size is an estimate from .noise of the comparator's input stage, taken from the comparator netlist as signed off and biased as in its integration phase, at the bench's own corner. ngspice has no periodic noise analysis, so the figure is an estimate and the bench prints it.
 

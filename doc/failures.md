@@ -60,7 +60,7 @@ After the timer was resized, the near-threshold bench found both quarter-scale f
 
 ## Quarter-scale decision moved with tighter tolerances
 
-In the same tt run, the quarter-scale conversion just above the threshold decided bit 6 as 0 when it was repeated with vntol and reltol 100 times tighter, so the bench failed. At vntol 1e-9 and reltol 1e-4 the top plates after the MSB switching moved by 26 uV between inputs 0.94 uV apart, so those tolerances do not resolve a 1 uV bracket after the first cycle. The mid-scale decisions held. A search at 10 times tighter tolerances took about 5 minutes a step in a hand run, and the quarter-scale search needs about 15 steps from the ideal threshold, which is beyond the sign-off's time. This is not fixed, and the three near-threshold rows stay in signoff/pending. The fix is a quarter-scale search that starts from an estimate of the threshold, so that fewer steps run at the tighter tolerances.
+In the same tt run, the quarter-scale conversion just above the threshold decided bit 6 as 0 when it was repeated with vntol and reltol 100 times tighter, so the bench failed. At vntol 1e-9 and reltol 1e-4 the top plates after the MSB switching moved by 26 uV between inputs 0.94 uV apart, so those tolerances do not resolve a 1 uV bracket after the first cycle. The mid-scale decisions held. The quarter-scale search now runs at reltol 1e-5, where a hand run at tt put the threshold about 10 uV from the one found at 1e-4 and flagged both finals. Its repeat above the threshold at vntol 1e-12 failed to converge at the first time point, so the repeat runs at vntol 1e-11. At reltol 1e-5 the search takes about 15 steps of 5 minutes, more than the sign-off's limit allows, and the three near-threshold rows stay in signoff/pending. The fix is a quarter-scale search that starts from an estimate of the threshold.
 
 ## Shortest timer fired after a 1 uV decision at ss, 1.62 V, 125 C
 
