@@ -29,3 +29,18 @@ def run_deck(folder, name, text, defines=()):
     if done.returncode != 0 or "rror" in open(log).read():
         raise MeasurementError(f"{name}: ngspice failed, see {log}")
     return folder
+
+
+def signoff_environment(bench):
+    """Return the run folder, model header, cell netlist and supply that signoff sets, or None.
+
+    A missing or garbled variable is reported under the bench's name.
+    """
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"{bench}: signoff environment missing: {error}", file=sys.stderr)
+        return None
+    return folder, header, netlist, vdd

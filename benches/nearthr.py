@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from deckrun import run_deck  # noqa: E402
+from deckrun import run_deck, signoff_environment  # noqa: E402
 from sar8meas import MeasurementError  # noqa: E402
 from sar8meas.nearthr import (  # noqa: E402
     FINAL_STOP,
@@ -138,13 +138,10 @@ class Bench:
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"nearthr: signoff environment missing: {error}", file=sys.stderr)
+    environment = signoff_environment("nearthr")
+    if environment is None:
         return 1
+    folder, header, netlist, vdd = environment
 
     # Run the three searches side by side, at most three ngspice runs at once
     bench = Bench(folder, header, netlist, vdd)

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from deckrun import run_deck  # noqa: E402
+from deckrun import run_deck, signoff_environment  # noqa: E402
 from sar8meas import MeasurementError  # noqa: E402
 from sar8meas.startup import count_wrong_codes  # noqa: E402
 
@@ -103,13 +103,10 @@ def run_start(start, folder, header, netlist):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"startup: signoff environment missing: {error}", file=sys.stderr)
+    environment = signoff_environment("startup")
+    if environment is None:
         return 1
+    folder, header, netlist, vdd = environment
 
     # Run two starts at a time, each ngspice on one thread
     print(f"startup: running {len(STARTS)} starts")

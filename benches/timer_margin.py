@@ -9,7 +9,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from deckrun import run_deck  # noqa: E402
+from deckrun import run_deck, signoff_environment  # noqa: E402
 from sar8meas import LSB, MeasurementError  # noqa: E402
 from sar8meas.timing import FIT_MAGNITUDES, LARGE_INPUT, SMALL_INPUT, delay_after, fit_regeneration, margins  # noqa: E402
 from sar8meas.waves import read_table  # noqa: E402
@@ -161,13 +161,10 @@ def measure(path, mismatch_path, vdd):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"timer_margin: signoff environment missing: {error}", file=sys.stderr)
+    environment = signoff_environment("timer_margin")
+    if environment is None:
         return 1
+    folder, header, netlist, vdd = environment
 
     try:
         print(f"timer_margin: deciding {len(INPUTS)} inputs and timing {len(SETTINGS)} settings")
