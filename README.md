@@ -39,7 +39,7 @@ Every figure below comes from the transistor netlists of the cells: the schemati
 Runs:
 - A: the clean-clone run of `.ci/run` at commit fe333ad (`signoff run signoff/sar8.toml`), whose convert and startup runs had ended when these figures were read; the README was written before the whole run ended.
 - B: `signoff sim signoff/sar8.toml startup --corner tt`.
-- C: `signoff sim signoff/sar8.toml nearthr --corner tt`, hand runs with the sign-off's cells. Both mid-scale and both quarter-scale finals were flagged within brackets of 0.94 uV (codes 128 and 64 with OVR). At reltol 1e-4 the quarter-scale decision above its threshold changed when repeated at 100 times tighter tolerances; at reltol 1e-5 the search takes more than the sign-off's 60 minutes a corner, as signoff/pending says.
+- C: `signoff sim signoff/sar8.toml nearthr --corner tt`, hand runs with the sign-off's cells. Both mid-scale and both quarter-scale finals were flagged within brackets of 0.94 uV (codes 128 and 64 with OVR). At reltol 1e-4 the quarter-scale decision above its threshold changed when repeated at 100 times tighter tolerances; at reltol 1e-5 the bench needed 100 minutes at tt, so the sign-off stops it at 20 minutes a corner, as signoff/pending says.
 - D: `signoff sim signoff/sar8.toml sine --corner CORNER` and `... sine24 --corner CORNER` at tt, slow and fast (sine24 at fast had not ended).
 - E: `signoff sim signoff/sar8.toml timer_margin --corner tt,slow,fast`.
 - F: `signoff sim signoff/sar8.toml offset --corner tt`, 30 fixed-seed samples, after the comparator's tail reset.
@@ -100,7 +100,7 @@ kref is 1 + Cp/Ctot of the typical schematic. The CDAC alone gives Cp/Ctot = 1.9
 |---|---|---|---|
 | convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 8.3 min at ss 125 C, 14.4 min at ff -40 C (crossed cases) |
 | startup | benches/startup.py | Four runs of six conversions after RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N | 13.5 min at tt, an earlier timer (four decks, two at a time) |
-| nearthr | benches/nearthr.py | TSEL 00: bisection of the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6; TSEL 10: bisection onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | about 120 min of runs at tt, three at a time, 62 min wall (run C) |
+| nearthr | benches/nearthr.py | TSEL 00: bisection of the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6; TSEL 10: bisection onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | 162 min at tt, three runs at a time, 100 min wall (run C) |
 | sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows; SNDR, power and flagged fraction | 34.6 min at tt, 43.6 min at slow (run D) |
 | sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | 33.0 min at tt, 37.2 min at slow (run D) |
 | timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln(v - offset) gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | 6.0 to 6.7 min (crossed cases) |
