@@ -32,12 +32,12 @@ Every figure below comes from the transistor netlists of the cells: the schemati
 | timer_metastable_range: at the nominal timer | 1/16 LSB | 7.5e-8 LSB | 8.4e-10 LSB | 9.8e-6 LSB | schematic, flag latch extracted | E |
 | offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV | | | schematic; the extracted figure waits for the drawn comparator | F |
 | cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.045 LSB | | | schematic | G |
-| window_close: changes between CLK rise and RSTL | 0 | in run A | in run A | in run A | schematic | A |
+| window_close: changes between CLK rise and RSTL | 0 | 0 | not run here | 0 | schematic | J |
 | shortest_pulse: shortest set pulse of the flag latch | 100 ps | 68.5 ps | 93.9 ps | 57.4 ps | extracted | H |
 | logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | Icarus | I |
 
 Runs:
-- A: the clean-clone run of `.ci/run` at commit fe333ad (`signoff run signoff/sar8.toml`), whose convert and startup runs had ended when these figures were read; the README was written before the whole run ended.
+- A: a clean-clone run of `.ci/run` at commit fe333ad (`signoff run signoff/sar8.toml`), stopped after its convert and startup runs had ended, so that the sign-off could start again with the near-threshold bench bounded.
 - B: `signoff sim signoff/sar8.toml startup --corner tt`.
 - C: `signoff sim signoff/sar8.toml nearthr --corner tt`, hand runs with the sign-off's cells. Both mid-scale and both quarter-scale finals were flagged within brackets of 0.94 uV (codes 128 and 64 with OVR). At reltol 1e-4 the quarter-scale decision above its threshold changed when repeated at 100 times tighter tolerances; at reltol 1e-5 the bench needed 100 minutes at tt, so the sign-off stops it at 20 minutes a corner, as signoff/pending says.
 - D: `signoff sim signoff/sar8.toml sine --corner CORNER` and `... sine24 --corner CORNER` at tt, slow and fast (sine24 at fast had not ended).
@@ -46,6 +46,7 @@ Runs:
 - G: `signoff sim signoff/sar8.toml cdac --corner tt`, 30 fixed-seed samples, from before this timer and comparator; the CDAC has not changed since.
 - H: `signoff run signoff/sar_flaglatch.toml`, which also holds the flag latch to zero DRC errors and an LVS match.
 - I: `signoff sim signoff/sar8.toml reset`.
+- J: `signoff sim signoff/sar8.toml closewin --corner fast,tt`; RSTL rose 1.04 ns after CLK at fast, against the bench's 0.95 ns.
 
 The power figure leaves out the back end, which runs as logic through d_cosim and draws no current in ngspice. Its share is to come from the flow's power report, which is not built yet. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending with the cells not yet drawn. doc/corners.md gives the crossed corners, which you run with `make corners` outside CI.
 

@@ -39,40 +39,40 @@ The offset figures are an indication only, since the row asks for the sigma of 3
 
 ## Commands and CPU time
 
-The figures come from these commands, run in the project's root. The netlists and the flag latch's layout in build/ were up to date with the cells, so `make netlists layout` had nothing to do, and none of them changed while the runs went on. `scripts/corners.sh build/work/corners NAME` runs the one named, and `make corners` runs all of them into build/corners, three at a time. `scripts/corners.sh --report build/work/corners` prints the figures again from the logs.
+The figures come from these commands, run in the project's root. The netlists and the flag latch's layout in build/ were up to date with the cells, so `make netlists layout` had nothing to do, and none of them changed while the runs went on. `scripts/corners.sh build/corners NAME` runs the one named, and `make corners` runs all of them into build/corners, three at a time. `scripts/corners.sh --report build/corners` prints the figures again from the logs.
 
 ```
-signoff sim signoff/sar_flaglatch.toml flaglatch --corner slow --at temp=125 -j 1 --out build/work/corners/c1_flaglatch
-signoff sim signoff/sar_flaglatch.toml flaglatch --corner fast --at temp=-40 -j 1 --out build/work/corners/c2_flaglatch
-signoff sim signoff/sar_flaglatch.toml flaglatch --corner fast --at vdd=1.62 -j 1 --out build/work/corners/c3_flaglatch
-signoff sim benches/crossed/sar_flaglatch_crossed.toml flaglatch --corner fast_rc_high -j 1 --out build/work/corners/c4_flaglatch
-signoff sim benches/crossed/sar_flaglatch_crossed.toml flaglatch --corner slow_rc_low -j 1 --out build/work/corners/c5_flaglatch
-signoff sim signoff/sar8.toml cdac --corner slow --at temp=125 --samples 3 -j 1 --out build/work/corners/c1_cdac
-signoff sim signoff/sar8.toml cdac --corner fast --at temp=-40 --samples 3 -j 1 --out build/work/corners/c2_cdac
-signoff sim signoff/sar8.toml cdac --corner fast --at vdd=1.62 --samples 3 -j 1 --out build/work/corners/c3_cdac
-signoff sim benches/crossed/sar8_crossed.toml cdac --corner fast_rc_high --samples 3 -j 1 --out build/work/corners/c4_cdac
-signoff sim benches/crossed/sar8_crossed.toml cdac --corner slow_rc_low --samples 3 -j 1 --out build/work/corners/c5_cdac
-signoff sim signoff/sar8.toml offset --corner tt --samples 5 -j 1 --out build/work/corners/c0_offset
-signoff sim signoff/sar8.toml offset --corner slow --at temp=125 --samples 5 -j 1 --out build/work/corners/c1_offset
-signoff sim signoff/sar8.toml offset --corner fast --at temp=-40 --samples 5 -j 1 --out build/work/corners/c2_offset
-signoff sim signoff/sar8.toml offset --corner fast --at vdd=1.62 --samples 5 -j 1 --out build/work/corners/c3_offset
-signoff sim benches/crossed/sar8_crossed.toml offset --corner fast_rc_high --samples 5 -j 1 --out build/work/corners/c4_offset
-signoff sim benches/crossed/sar8_crossed.toml offset --corner slow_rc_low --samples 5 -j 1 --out build/work/corners/c5_offset
-signoff sim signoff/sar8.toml timer_margin --corner slow --at temp=125 -j 1 --out build/work/corners/c1_timer_margin
-signoff sim signoff/sar8.toml timer_margin --corner fast --at temp=-40 -j 1 --out build/work/corners/c2_timer_margin
-signoff sim signoff/sar8.toml timer_margin --corner fast --at vdd=1.62 -j 1 --out build/work/corners/c3_timer_margin
-signoff sim benches/crossed/sar8_crossed.toml timer_margin --corner fast_rc_high -j 1 --out build/work/corners/c4_timer_margin
-signoff sim benches/crossed/sar8_crossed.toml timer_margin --corner slow_rc_low -j 1 --out build/work/corners/c5_timer_margin
-signoff sim signoff/sar8.toml closewin --corner slow --at temp=125 -j 1 --out build/work/corners/c1_closewin
-signoff sim signoff/sar8.toml closewin --corner fast --at temp=-40 -j 1 --out build/work/corners/c2_closewin
-signoff sim signoff/sar8.toml closewin --corner fast --at vdd=1.62 -j 1 --out build/work/corners/c3_closewin
-signoff sim benches/crossed/sar8_crossed.toml closewin --corner fast_rc_high -j 1 --out build/work/corners/c4_closewin
-signoff sim benches/crossed/sar8_crossed.toml closewin --corner slow_rc_low -j 1 --out build/work/corners/c5_closewin
-signoff sim signoff/sar8.toml convert --corner slow --at temp=125 -j 1 --out build/work/corners/c1_convert
-signoff sim signoff/sar8.toml convert --corner fast --at temp=-40 -j 1 --out build/work/corners/c2_convert
-signoff sim signoff/sar8.toml convert --corner fast --at vdd=1.62 -j 1 --out build/work/corners/c3_convert
-signoff sim benches/crossed/sar8_crossed.toml convert --corner fast_rc_high -j 1 --out build/work/corners/c4_convert
-signoff sim benches/crossed/sar8_crossed.toml convert --corner slow_rc_low -j 1 --out build/work/corners/c5_convert
+signoff sim signoff/sar_flaglatch.toml flaglatch --corner slow --at temp=125 -j 1 --out build/corners/c1_flaglatch
+signoff sim signoff/sar_flaglatch.toml flaglatch --corner fast --at temp=-40 -j 1 --out build/corners/c2_flaglatch
+signoff sim signoff/sar_flaglatch.toml flaglatch --corner fast --at vdd=1.62 -j 1 --out build/corners/c3_flaglatch
+signoff sim benches/crossed/sar_flaglatch_crossed.toml flaglatch --corner fast_rc_high -j 1 --out build/corners/c4_flaglatch
+signoff sim benches/crossed/sar_flaglatch_crossed.toml flaglatch --corner slow_rc_low -j 1 --out build/corners/c5_flaglatch
+signoff sim signoff/sar8.toml cdac --corner slow --at temp=125 --samples 3 -j 1 --out build/corners/c1_cdac
+signoff sim signoff/sar8.toml cdac --corner fast --at temp=-40 --samples 3 -j 1 --out build/corners/c2_cdac
+signoff sim signoff/sar8.toml cdac --corner fast --at vdd=1.62 --samples 3 -j 1 --out build/corners/c3_cdac
+signoff sim benches/crossed/sar8_crossed.toml cdac --corner fast_rc_high --samples 3 -j 1 --out build/corners/c4_cdac
+signoff sim benches/crossed/sar8_crossed.toml cdac --corner slow_rc_low --samples 3 -j 1 --out build/corners/c5_cdac
+signoff sim signoff/sar8.toml offset --corner tt --samples 5 -j 1 --out build/corners/c0_offset
+signoff sim signoff/sar8.toml offset --corner slow --at temp=125 --samples 5 -j 1 --out build/corners/c1_offset
+signoff sim signoff/sar8.toml offset --corner fast --at temp=-40 --samples 5 -j 1 --out build/corners/c2_offset
+signoff sim signoff/sar8.toml offset --corner fast --at vdd=1.62 --samples 5 -j 1 --out build/corners/c3_offset
+signoff sim benches/crossed/sar8_crossed.toml offset --corner fast_rc_high --samples 5 -j 1 --out build/corners/c4_offset
+signoff sim benches/crossed/sar8_crossed.toml offset --corner slow_rc_low --samples 5 -j 1 --out build/corners/c5_offset
+signoff sim signoff/sar8.toml timer_margin --corner slow --at temp=125 -j 1 --out build/corners/c1_timer_margin
+signoff sim signoff/sar8.toml timer_margin --corner fast --at temp=-40 -j 1 --out build/corners/c2_timer_margin
+signoff sim signoff/sar8.toml timer_margin --corner fast --at vdd=1.62 -j 1 --out build/corners/c3_timer_margin
+signoff sim benches/crossed/sar8_crossed.toml timer_margin --corner fast_rc_high -j 1 --out build/corners/c4_timer_margin
+signoff sim benches/crossed/sar8_crossed.toml timer_margin --corner slow_rc_low -j 1 --out build/corners/c5_timer_margin
+signoff sim signoff/sar8.toml closewin --corner slow --at temp=125 -j 1 --out build/corners/c1_closewin
+signoff sim signoff/sar8.toml closewin --corner fast --at temp=-40 -j 1 --out build/corners/c2_closewin
+signoff sim signoff/sar8.toml closewin --corner fast --at vdd=1.62 -j 1 --out build/corners/c3_closewin
+signoff sim benches/crossed/sar8_crossed.toml closewin --corner fast_rc_high -j 1 --out build/corners/c4_closewin
+signoff sim benches/crossed/sar8_crossed.toml closewin --corner slow_rc_low -j 1 --out build/corners/c5_closewin
+signoff sim signoff/sar8.toml convert --corner slow --at temp=125 -j 1 --out build/corners/c1_convert
+signoff sim signoff/sar8.toml convert --corner fast --at temp=-40 -j 1 --out build/corners/c2_convert
+signoff sim signoff/sar8.toml convert --corner fast --at vdd=1.62 -j 1 --out build/corners/c3_convert
+signoff sim benches/crossed/sar8_crossed.toml convert --corner fast_rc_high -j 1 --out build/corners/c4_convert
+signoff sim benches/crossed/sar8_crossed.toml convert --corner slow_rc_low -j 1 --out build/corners/c5_convert
 ```
 
 The CPU minutes are the user and system time of each run from `time`, with three runs of one core each sharing the machine with other work. The 31 runs took 208 CPU minutes.
