@@ -335,4 +335,4 @@ C {devices/lab_pin.sym} 400 2880 0 0 {name=l900 lab=CKD}
 C {devices/lab_pin.sym} 440 2910 0 1 {name=l901 lab=TAIL}
 C {devices/lab_pin.sym} 440 2850 0 1 {name=l902 lab=VDD}
 C {devices/lab_pin.sym} 440 2880 0 1 {name=l903 lab=VDD}
-T {tail reset, no memory} 260 2930 0 0 0.2 0.2 {}
+T {tail reset while CKC low} 260 2930 0 0 0.2 0.2 {}
