@@ -27,7 +27,7 @@ Every figure below comes from the transistor netlists of the cells: the schemati
 | comparator noise used by the sine bench, an estimate from .noise (no limit) | | 368 uV | 262 uV | 532 uV | schematic | D |
 | flagged fraction of the sine (no limit) | | 0 | 0 | 0 | schematic | D |
 | power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 336 uW | 262 uW | 546 uW | schematic | D |
-| sndr_24msps (stretch) | 41 dB | 48.7 dB | 47.1 dB | | schematic | D |
+| sndr_24msps (stretch) | 41 dB | 48.7 dB | 47.1 dB | 48.5 dB | schematic | D |
 | timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 6.25 tau | 4.71 tau | 4.55 tau | schematic, flag latch extracted | E |
 | timer_metastable_range: at the nominal timer | 1/16 LSB | 7.5e-8 LSB | 8.4e-10 LSB | 9.8e-6 LSB | schematic, flag latch extracted | E |
 | offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV | | | schematic; the extracted figure waits for the drawn comparator | F |
@@ -40,7 +40,7 @@ Runs:
 - A: a clean-clone run of `.ci/run` at commit fe333ad (`signoff run signoff/sar8.toml`), stopped after its convert and startup runs had ended, so that the sign-off could start again with the near-threshold bench bounded.
 - B: `signoff sim signoff/sar8.toml startup --corner tt`.
 - C: `signoff sim signoff/sar8.toml nearthr --corner tt`, hand runs with the sign-off's cells. Both mid-scale and both quarter-scale finals were flagged within brackets of 0.94 uV (codes 128 and 64 with OVR). At reltol 1e-4 the quarter-scale decision above its threshold changed when repeated at 100 times tighter tolerances; at reltol 1e-5 the bench needed 100 minutes at tt, so the sign-off stops it at 20 minutes a corner, as signoff/pending says.
-- D: `signoff sim signoff/sar8.toml sine --corner CORNER` and `... sine24 --corner CORNER` at tt, slow and fast (sine24 at fast had not ended).
+- D: `signoff sim signoff/sar8.toml sine --corner CORNER` and `... sine24 --corner CORNER` at tt, slow and fast. `make main` gave 52.6 dB and 334 uW at tt on the schematic flag latch, and drew doc/sine_tt_spectrum.png.
 - E: `signoff sim signoff/sar8.toml timer_margin --corner tt,slow,fast`.
 - F: `signoff sim signoff/sar8.toml offset --corner tt`, 30 fixed-seed samples, after the comparator's tail reset.
 - G: `signoff sim signoff/sar8.toml cdac --corner tt`, 30 fixed-seed samples, from before this timer and comparator; the CDAC has not changed since.

@@ -28,7 +28,7 @@ An earlier near-threshold deck that searched with alter and tran in one session 
 
 ## Random steps stopped the sine bench
 
-The seeded noise source of the sine bench stepped at the same instant as the release of RST_N, and ngspice stopped with a time step too small. The source now steps 0.137 ns off the clock's breakpoints, through 1 kohm.
+The seeded trrandom noise source that the sine bench used then stepped at the same instant as the release of RST_N, and ngspice stopped with a time step too small. The source now steps 0.137 ns off the clock's breakpoints, through 1 kohm.
 
 ## Comparisons in control-language assignments
 
