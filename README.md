@@ -23,11 +23,11 @@ Every figure below comes from the transistor netlists of the cells: the schemati
 | flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | schematic, flag latch extracted | A |
 | startup: wrong codes after four starts | 0 | 0 | 0 | 0 | schematic, flag latch extracted | B (tt), A (slow, fast) |
 | near_threshold_bracket, near_threshold_flag, near_threshold_error | 1 uV, 0, 1 LSB | not measured: the bench fails (pending) | | | schematic, flag latch extracted | C |
-| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.9 dB | 47.8 dB | 48.1 dB | schematic | D |
-| comparator noise used by the sine bench, an estimate from .noise (no limit) | | 368 uV | 262 uV | 532 uV | schematic | D |
-| flagged fraction of the sine (no limit) | | 0 | 0 | 0 | schematic | D |
-| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 336 uW | 262 uW | 546 uW | schematic | D |
-| sndr_24msps (stretch) | 41 dB | 48.7 dB | 47.1 dB | 48.5 dB | schematic | D |
+| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.9 dB | 47.8 dB | 48.1 dB | schematic, flag latch extracted | D |
+| comparator noise used by the sine bench, an estimate from .noise (no limit) | | 368 uV | 262 uV | 532 uV | schematic, flag latch extracted | D |
+| flagged fraction of the sine (no limit) | | 0 | 0 | 0 | schematic, flag latch extracted | D |
+| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 336 uW | 262 uW | 546 uW | schematic, flag latch extracted | D |
+| sndr_24msps (stretch) | 41 dB | 48.7 dB | 47.1 dB | 48.5 dB | schematic, flag latch extracted | D |
 | timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 6.25 tau | 4.71 tau | 4.55 tau | schematic, flag latch extracted | E |
 | timer_metastable_range: at the nominal timer | 1/16 LSB | 7.5e-8 LSB | 8.4e-10 LSB | 9.8e-6 LSB | schematic, flag latch extracted | E |
 | offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV | | | schematic; the extracted figure waits for the drawn comparator | F |
