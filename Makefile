@@ -51,28 +51,38 @@ signoff: all
 clean:
 	rm -rf build
 
-# Drawn layout of the flag latch and its picture
+# Drawn layouts and their pictures
+# Every script layout/sar_*.tcl draws one cell.
 .PHONY: layout doc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/sar_*.tcl))
 
-layout: build/layout/sar_flaglatch.mag
+layout: $(DRAWN:%=build/layout/%.mag)
 
-# Draw the flag latch; Magic writes the .gds beside the .mag
-build/layout/sar_flaglatch.mag: layout/sar_flaglatch.tcl
+# Draw one cell; Magic writes the .gds beside the .mag
+build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
-	rm -f $@ build/layout/sar_flaglatch.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/sar_flaglatch.log 2>&1
-	@grep 'sar_flaglatch:' build/layout/sar_flaglatch.log
-	@test -s $@ && test -s build/layout/sar_flaglatch.gds || { echo "Magic wrote no layout of sar_flaglatch"; exit 1; }
+	rm -f $@ build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep '$*:' build/layout/$*.log
+	@test -s $@ && test -s build/layout/$*.gds || { echo "Magic wrote no layout of $*"; exit 1; }
 
-doc: doc/sar_flaglatch.png
+doc: $(DRAWN:%=doc/%.png)
 
-# Picture the flag latch with KLayout
-doc/sar_flaglatch.png: build/layout/sar_flaglatch.mag layout/layout_png.py
-	klayout -zz -r layout/layout_png.py -rd gds=build/layout/sar_flaglatch.gds -rd png=$@
+# Picture one cell with KLayout
+doc/%.png: build/layout/%.mag layout/layout_png.py
+	klayout -zz -r layout/layout_png.py -rd gds=build/layout/$*.gds -rd png=$@
 
 # Crossed corners, outside CI
 # Each block's shortest bench once at the five crossed corners, into build/corners.
 .PHONY: corners
 corners: all
 	bash scripts/corners.sh
+
+# Near-threshold sweep, outside CI
+# The near-threshold bench at tt, slow and fast, one corner after another, into build/nearthr.
+.PHONY: nearthr
+nearthr: all
+	status=0; for corner in tt slow fast; do \
+	  signoff sim benches/longer/sar8_nearthr.toml nearthr --corner $$corner --out build/nearthr/$$corner || status=1; \
+	done; exit $$status

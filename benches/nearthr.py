@@ -58,6 +58,12 @@ class Bench:
         self.parts = [open(os.path.join(ROOT, "benches", name)).read().replace("$ROOT", ROOT)
                       for name in ("nearthr_circuit.inc", "nearthr_run.inc")]
 
+        # The mid-scale search lends its fitted decision law to the other two.
+        mid = Search(MID, SEARCHES[MID][0])
+        self.searches = {MID: mid}
+        for label in (QUARTER, FLAG_EDGE):
+            self.searches[label] = Search(label, SEARCHES[label][0], borrowed=mid.law)
+
     def say(self, text):
         """Print one progress line."""
         with self.lock:
@@ -89,18 +95,25 @@ class Bench:
     def search(self, label):
         """Bracket one threshold or edge with steps that stop after the cycle under test."""
         ideal, cycle, tsel1 = SEARCHES[label]
-        search, probes = Search(label, ideal), {}
-        vd = search.next()
-        while vd is not None:
-            name = f"step{len(probes) + 1:02d}"
+        search, probes = self.searches[label], {}
+
+        def step(job):
+            name, vd = job
             path = self.run(label, name, vd, tsel1, PROBE_TIME[cycle] + STOP_MARGIN, TOLERANCES[label][0])
-            probe = read_probe(path, self.vdd, cycle)
-            search.add(vd, probe)
-            probes[vd] = probe
-            self.say(f"{label} {name}: input {(vd - ideal) * 1e6:+.4f} uV from ideal, raw bit {probe['decision']}, "
-                     f"flag {probe['flag']}, comparator input {probe['residue'] * 1e6:+.3f} uV, "
-                     f"decided {probe['decide_s'] * 1e12:.1f} ps after its clock rose")
-            vd = search.next()
+            return vd, name, read_probe(path, self.vdd, cycle)
+
+        inputs = search.next_inputs()
+        while inputs:
+            jobs = [(f"step{len(probes) + index + 1:02d}", vd) for index, vd in enumerate(inputs)]
+            with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+                done = list(pool.map(step, jobs))
+            for vd, name, probe in done:
+                search.add(vd, probe)
+                probes[vd] = probe
+                self.say(f"{label} {name}: input {(vd - ideal) * 1e6:+.4f} uV from ideal, raw bit {probe['decision']}, "
+                         f"flag {probe['flag']}, comparator input {probe['residue'] * 1e6:+.3f} uV, "
+                         f"decided {probe['decide_s'] * 1e12:.1f} ps after its clock rose")
+            inputs = search.next_inputs()
         self.say(f"{LABELS[label]}: bracket {(search.high - search.low) * 1e6:.4f} uV after {len(probes)} steps")
         return search.low, search.high, probes
 

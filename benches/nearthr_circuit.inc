@@ -4,7 +4,7 @@
 .include $ROOT/spice/sar8.spice
 .model sar8_backend d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar8_backend.vvp"] delay=1p
 
-.param vcm=0.9 kref=1.026
+.param vcm=0.9 kref=1.028
 
 * XSPICE devices make ngspice cut trtol to 1, which triples the time steps of the analog
 * part; the back end samples only at CLK edges, so the default of 7 is kept.

@@ -2,8 +2,8 @@ sar_comparator input offset
 * supplies and references
 vsup vdd 0 {vdd}
 vss vss 0 0
-vrefp refp 0 0.824
-vrefm refm 0 0.412
+vrefp refp 0 0.8224
+vrefm refm 0 0.4112
 rrefp refp vrefp 10
 rrefm refm vrefm 10
 rrefn vss vrefn 10
@@ -31,17 +31,18 @@ cdm dm 0 30f
 cvalid valid 0 40f
 
 .option reltol=1e-5 vntol=1e-10 abstol=1e-15
-.tran 5p 6n
+.tran 5p 4.5n
 
 .control
 set num_threads=1
 
 * bisect the differential input at which the decision flips
+* Eleven steps leave a bracket of 20 uV, under 1% of the 4 mV limit.
 let low = -20e-3
 let high = 20e-3
 let unresolved = 0
 let k = 0
-while k < 14
+while k < 11
   let middle = (low + high) / 2
   let half_input = middle / 2
   let minus_half = -half_input

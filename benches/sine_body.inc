@@ -7,7 +7,7 @@
 .include $ROOT/benches/topplate.inc
 .model sar8_backend d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar8_backend.vvp"] delay=1p
 
-.param lsb=6.25m vcm=0.9 kref=1.026
+.param lsb=6.25m vcm=0.9 kref=1.028
 .param period={1/fs} thigh={0.25/fs}
 
 * XSPICE devices make ngspice cut trtol to 1, which triples the time steps of the analog

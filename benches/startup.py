@@ -16,7 +16,7 @@ DECK = """* sar8 start-up run: {name}
 .include {netlist}
 .include {root}/spice/sar8.spice
 .model sar8_backend d_cosim simulation="ivlng" sim_args=["{root}/build/sar8_backend.vvp"] delay=1p
-.param lsb=6.25m vcm=0.9 kref=1.026 vd={{({code}-127.5)*lsb}}
+.param lsb=6.25m vcm=0.9 kref=1.028 vd={{({code}-127.5)*lsb}}
 .options xtrtol=7 klu
 
 vsupply vdd 0 {supply}

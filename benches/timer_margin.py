@@ -27,8 +27,9 @@ HEAD = """* sar8 timer margin
 .include {netlist}
 
 * supplies
+* VSS is the ground node itself: a 0 V source there stopped the first time step at slow with
+* the extracted cells (time step too small on its branch).
 vsup vdd 0 {{vdd}}
-vss vss 0 0
 
 * comparator clock, 50 ps edges
 * The first pulse decides a negative input and runs each ramp to ground. The second follows
@@ -47,9 +48,9 @@ vpp{index} ps{index} pa{index} pwl(0 -0.3 1.8n -0.3 1.9n 0)
 vpn{index} ns{index} na{index} pwl(0 0.3 1.8n 0.3 1.9n 0)
 rsp{index} ps{index} inp{index} 100
 rsn{index} ns{index} inn{index} 100
-xcp{index} inp{index} vss sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
-xcn{index} inn{index} vss sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
-xcmp{index} inp{index} inn{index} ckc{index} dp{index} dm{index} valid{index} vdd vss sar_comparator
+xcp{index} inp{index} 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
+xcn{index} inn{index} 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
+xcmp{index} inp{index} inn{index} ckc{index} dp{index} dm{index} valid{index} vdd 0 sar_comparator
 cdp{index} dp{index} 0 30f
 cdm{index} dm{index} 0 30f
 cvalid{index} valid{index} 0 40f
@@ -61,12 +62,12 @@ rtk{index} cks tck{index} 50
 cwtk{index} tck{index} 0 20f
 rsel{index}a tsel{index}a {level1} 1k
 rsel{index}b tsel{index}b {level0} 1k
-xtim{index} tck{index} tsel{index}a tsel{index}b tout{index} vdd vss sar_timer
+xtim{index} tck{index} tsel{index}a tsel{index}b tout{index} vdd 0 sar_timer
 cwtout{index} tout{index} 0 10f
 """
 
 LUMPED = "cfl{index} tout{index} 0 15f\ncflk{index} tck{index} 0 15f\n"
-FLAG = "xfl{index}_{bit} tout{index} tck{index} vss vss fl{index}_{bit} vdd vss sar_flaglatch\n"
+FLAG = "xfl{index}_{bit} tout{index} tck{index} 0 0 fl{index}_{bit} vdd 0 sar_flaglatch\n"
 
 MISMATCH = """
 * mismatch draws of this deck alone, from a fixed seed
@@ -99,8 +100,8 @@ def compose(header, netlist, inputs, settings, mismatch=False, options=TIGHT):
     for index, volts in enumerate(inputs):
         parts.append(COMPARATOR.format(index=index, volts=volts, half=volts / 2, minus=-volts / 2))
     for index, setting in enumerate(settings):
-        level1 = "vdd" if setting[0] == "1" else "vss"
-        level0 = "vdd" if setting[1] == "1" else "vss"
+        level1 = "vdd" if setting[0] == "1" else "0"
+        level0 = "vdd" if setting[1] == "1" else "0"
         parts.append(TIMER.format(index=index, setting=setting, level1=level1, level0=level0))
         if mismatch:
             parts.append(LUMPED.format(index=index))
@@ -130,9 +131,9 @@ def read_delays(path, vdd, inputs, timers):
 def measure(path, mismatch_path, vdd):
     """Return the margin figures from the nominal deck and the spread from the mismatch deck."""
     decisions, positive, timers = read_delays(path, vdd, len(INPUTS), len(SETTINGS))
-    for k, volts in enumerate(INPUTS):
-        if positive[k] != (volts > 0):
-            raise MeasurementError(f"comparator {k} decided {volts:g} V the wrong way")
+    for k in (-2, -1):
+        if not positive[k]:
+            raise MeasurementError(f"comparator {len(INPUTS) + k} decided {INPUTS[k]:g} V the wrong way")
     delays = dict(zip(SETTINGS, timers))
 
     # Mismatch spread of the shortest timer and of a large-input decision
@@ -143,14 +144,15 @@ def measure(path, mismatch_path, vdd):
     sigma_decision = float(np.std(spread_decisions, ddof=1))
     spread = 3 * math.hypot(sigma_timer, sigma_decision)
 
-    intercept, tau, offset = fit_regeneration(FIT, decisions[:len(FIT)])
+    # The fit inputs straddle the threshold, which a drawn comparator moves by its own offset.
+    intercept, tau, offset = fit_regeneration(FIT, decisions[:len(FIT)], positive[:len(FIT)])
     small = intercept - tau * math.log(SMALL_INPUT)
     figures = margins(delays["00"], delays["10"], decisions[-1], small, intercept, tau, spread)
     figures.update({
         "sigma_timer_ps": sigma_timer * 1e12,
         "sigma_decision_ps": sigma_decision * 1e12,
         "tau_ps": tau * 1e12,
-        "history_offset_uv": offset * 1e6,
+        "threshold_uv": offset * 1e6,
         "decision_1uv_ps": small * 1e12,
         "decision_1lsb_ps": decisions[-2] * 1e12,
         "decision_64lsb_ps": decisions[-1] * 1e12,

@@ -306,30 +306,6 @@ C {devices/lab_pin.sym} 20 2590 0 1 {name=l194 lab=VALID}
 C {devices/lab_pin.sym} 20 2530 0 1 {name=l195 lab=VDD}
 C {devices/lab_pin.sym} 20 2560 0 1 {name=l196 lab=VDD}
 T {drives 40 fF} -160 2610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 2560 0 0 {name=CW1 m=1 value=4f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 420 2530 0 1 {name=l197 lab=CKD}
-C {devices/lab_pin.sym} 420 2590 0 1 {name=l198 lab=VSS}
-T {clock wire} 260 2610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 2560 0 0 {name=CW2 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 840 2530 0 1 {name=l199 lab=DIP}
-C {devices/lab_pin.sym} 840 2590 0 1 {name=l200 lab=VSS}
-T {integration node wire} 680 2610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1260 2560 0 0 {name=CW3 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1260 2530 0 1 {name=l201 lab=DIN}
-C {devices/lab_pin.sym} 1260 2590 0 1 {name=l202 lab=VSS}
-T {integration node wire} 1100 2610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1680 2560 0 0 {name=CW4 m=1 value=1.5f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1680 2530 0 1 {name=l203 lab=OUTP}
-C {devices/lab_pin.sym} 1680 2590 0 1 {name=l204 lab=VSS}
-T {output wire} 1520 2610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 2560 0 0 {name=CW5 m=1 value=1.5f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2100 2530 0 1 {name=l205 lab=OUTN}
-C {devices/lab_pin.sym} 2100 2590 0 1 {name=l206 lab=VSS}
-T {output wire} 1940 2610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2880 0 0 {name=CW6 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 0 2850 0 1 {name=l207 lab=TAIL}
-C {devices/lab_pin.sym} 0 2910 0 1 {name=l208 lab=VSS}
-T {tail wire} -160 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2880 0 0 {name=MRT L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 400 2880 0 0 {name=l900 lab=CKD}
 C {devices/lab_pin.sym} 440 2910 0 1 {name=l901 lab=TAIL}

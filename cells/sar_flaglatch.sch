@@ -72,14 +72,14 @@ C {devices/lab_pin.sym} 760 100 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {input, under 5 fF} 700 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 100 0 0 {name=MN1
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
+nrd=0.2302 nrs=0.2302
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -88,17 +88,17 @@ C {devices/lab_pin.sym} 1040 100 0 0 {name=l13 sig_type=std_logic lab=TOUT}
 C {devices/lab_pin.sym} 1080 70 0 1 {name=l14 sig_type=std_logic lab=SETB}
 C {devices/lab_pin.sym} 1080 130 0 1 {name=l15 sig_type=std_logic lab=SETB_n1}
 C {devices/lab_pin.sym} 1080 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {input, under 5 fF} 1020 150 0 0 0.25 0.25 {}
+T {stack of three, fast set} 1020 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 100 0 0 {name=MN2
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
+nrd=0.2302 nrs=0.2302
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -107,17 +107,17 @@ C {devices/lab_pin.sym} 1360 100 0 0 {name=l17 sig_type=std_logic lab=CKC}
 C {devices/lab_pin.sym} 1400 70 0 1 {name=l18 sig_type=std_logic lab=SETB_n1}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l19 sig_type=std_logic lab=SETB_n2}
 C {devices/lab_pin.sym} 1400 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {input, under 5 fF} 1340 150 0 0 0.25 0.25 {}
+T {stack of three, fast set} 1340 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MN3
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
-nrd=0.3452 nrs=0.3452
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
+nrd=0.2302 nrs=0.2302
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 1680 100 0 0 {name=l21 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 1720 70 0 1 {name=l22 sig_type=std_logic lab=SETB_n2}
 C {devices/lab_pin.sym} 1720 130 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {input, under 5 fF} 1660 150 0 0 0.25 0.25 {}
+T {stack of three, fast set} 1660 150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 100 0 0 {name=MP4
 L=0.15
 W=0.84

@@ -184,15 +184,3 @@ C {devices/lab_pin.sym} 1700 1310 0 1 {name=l112 lab=TOUT}
 C {devices/lab_pin.sym} 1700 1250 0 1 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 1700 1280 0 1 {name=l114 lab=VDD}
 T {drives 25 fF} 1520 1330 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 1280 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 2100 1250 0 1 {name=l115 lab=CKD}
-C {devices/lab_pin.sym} 2100 1310 0 1 {name=l116 lab=VSS}
-T {clock wire} 1940 1330 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1600 0 0 {name=CW2 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 0 1570 0 1 {name=l117 lab=RAMP}
-C {devices/lab_pin.sym} 0 1630 0 1 {name=l118 lab=VSS}
-T {ramp wire} -160 1650 0 0 0.2 0.2 {}
-C {devices/capa.sym} 420 1600 0 0 {name=CW3 m=1 value=1f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 420 1570 0 1 {name=l119 lab=FOOT}
-C {devices/lab_pin.sym} 420 1630 0 1 {name=l120 lab=VSS}
-T {foot wire} 260 1650 0 0 0.2 0.2 {}

@@ -5,7 +5,8 @@ The plan of the sar8 was reviewed before any design work, and the plan was fixed
 table says. The same review of the plan was later repeated on the timing of reset and of the
 window's end (R1 and R2). No requirement or limit was eased. The last column names the bench
 or test of this project that covers each finding; a bench named there runs in
-``signoff run signoff/sar8.toml``.
+``signoff run signoff/sar8.toml``, except nearthr, which runs outside CI with ``make nearthr``
+(benches/longer/sar8_nearthr.toml).
 
 .. list-table::
    :header-rows: 1
@@ -153,8 +154,8 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
        stops after the cycle under test of the sample that DOUT shows. The finals save the
        raw bit and flag, and a decision that moves at 100 times tighter tolerances fails the
        bench. The comparator's tail is reset while CKC is low.
-     - nearthr (its rows stay in signoff/pending while the quarter-scale decision moves at
-       tighter tolerances)
+     - nearthr, outside CI (its rows stay in signoff/pending, since a decision within 1 uV of
+       a threshold moves at tighter tolerances; see L11)
    * - L3
      - The sine benches took their comparator noise from a hand-run deck of a hand copy of the
        input stage, injected it through an ideal VCVS and 5 fF on each top plate, which gave
@@ -200,9 +201,10 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
    * - L9
      - kref must be 1 + Cp/Ctot of the converter as it is signed off, drawn comparator included.
      - blocks function_tt after extraction
-     - kref stays 1.026 from the typical schematic convert run until the comparator is drawn,
-       then is derived again from the typical convert run.
-     - convert; signoff/pending (kref_extracted)
+     - kref was 1.026 from the typical schematic convert run. The drawn comparator adds 2.7 to
+       2.9 fF of wiring to each input, which on a top plate of 1.198 pF (an AC run of the
+       CDAC cell at tt) raises Cp/Ctot by 0.23%, so kref is now 1.028.
+     - convert at every corner
    * - L10
      - The README's main job stopped with exit 2 on a fresh clone, because the sine run has no
        model figure yet, so the spectrum plot never ran.
@@ -210,3 +212,46 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
      - ``make main`` runs the sine bench's own script at tt with the kit's model header, judges
        no row, and stops on any failed simulation.
      - ``make main``
+   * - L11
+     - A near-threshold decision after the first bit cycle is not resolved by the simulator.
+       At tt the quarter-scale final 0.89 uV above its threshold decided bit 6 as 1 at reltol
+       1e-5 and as 0 at 1e-7, where the comparator input read 4.6 uV lower; at slow the
+       mid-scale final below its threshold turned at reltol 1e-6.
+     - the near-threshold rows can't be shown within CI's time
+     - The searches start from the decision time's distance to the threshold and close in on
+       a fit of t = a - tau ln|v - threshold|, two runs side by side, which cut the quarter-scale
+       search from 15 steps to about 10 in 5 rounds. The bench runs outside CI, and its rows
+       stay in signoff/pending with the attempts made.
+     - ``make nearthr``; signoff/pending
+   * - L12
+     - After the last bit cycle READY rose before DONE had lowered ALLOW through three
+       minimum gates, and in the drawn clock generator CKC rose to 99 mV at tt and 187 mV at
+       slow after DONE. More load on the state clock would make it a ninth pulse.
+     - a ninth comparator cycle after DONE
+     - The DONEB inverter, the ALLOWB NAND's PMOS and the ALLOW inverter's NMOS are wider, so
+       ALLOW falls first. The clock generator's bench fails when CKC passes a quarter of the
+       supply after DONE.
+     - clkgen_cell (signoff/sar_clkgen.toml)
+   * - L13
+     - Two crossed corners missed: RSTL rose 0.891 ns after CLK at ff, 1.98 V, -40 C, and the
+       drawn flag latch needed a 107 ps overlap at ss, 1.62 V, 125 C.
+     - a reset before the raw register captures; a lost flag at a legal operating point
+     - The RSTL delay inverters are 0.9 um long, and the flag latch's NAND3 NMOS are 1.26 um
+       wide. doc/corners.md has the runs again.
+     - closewin, flaglatch at the locked corners; ``make corners`` outside CI
+   * - L14
+     - The first drawn comparator decided 1 mV 100 ps (tt) to 170 ps (slow) later than its
+       schematic, from 15 um risers on DIP and DIN beside the CKD lines and long logic-row
+       wiring on the VALID path.
+     - eats into the timer's margin and the bit-cycle budget
+     - DI straps under the cross-coupled pair, CKD away from DI and OUT, the VALID path
+       redrawn, and a row on the plan's figure, a 1 LSB decision within 1 ns at every corner.
+     - comparator_cell (signoff/sar_comparator.toml), timer_margin
+   * - L15
+     - The drawn comparator has an offset of its own (the timer margin bench found its
+       threshold 261 uV off at tt), so inputs of 0.2 mV decided against their sign and the
+       bench's fit refused them.
+     - the timer margin can't be shown on the extracted cells
+     - The fit takes the sign that each input was decided and places the threshold between
+       the inputs decided each way.
+     - timer_margin; tests/test_timing.py

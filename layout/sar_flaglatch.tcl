@@ -30,7 +30,7 @@ proc pin {name index x1 y1 x2 y2} {
 # Rows
 # NMOS tops meet the middle band at ntop and PMOS bottoms at pbot. The band holds a row of gate
 # pads, the lower metal track runs over the NMOS tops and the upper one just under the PMOS.
-set ntop 1.49
+set ntop 1.91
 set pbot [expr {$ntop + 0.75}]
 set padlo [expr {$ntop + 0.22}]
 set padhi [expr {$ntop + 0.55}]
@@ -45,7 +45,7 @@ set tapn [expr {$pbot + 1.30 + 0.29}]
 # nets of the nodes around them (NMOS, PMOS), where "-" is a series node with no contact.
 set pitch 0.50
 set groups {
-    {0.18 {{S 0.84 0.42} {CKC 0.84 0.42} {TOUT 0.84 0.42}}
+    {0.18 {{S 1.26 0.42} {CKC 1.26 0.42} {TOUT 1.26 0.42}}
           {{VSS VDD} {- SETB} {- VDD} {SETB SETB}}}
     {0.61 {{SETB 0.65 0.65} {FLAGB 0.65 0.65} {FLAGB 0.65 1.30}}
           {{FLAG VDD} {- FLAG} {VSS VDD} {F F}}}

@@ -34,6 +34,11 @@ RESOLUTION = 0.95e-6
 RADIUS = 15e-6
 STEP_LIMIT = 30
 
+# Probes nearest the bracket that the decision-time fit takes, and the distance of the
+# next probes from the fitted threshold, in RESOLUTION
+FIT_POINTS = 6
+GUARD = 0.47
+
 # The comparator input is averaged over this window before its clock rises, since the top
 # plates still ring by a few microvolts from one time point to the next.
 RESIDUE_WINDOW = 100e-12
@@ -145,36 +150,44 @@ def below_edge(label, probe):
 class Search:
     """Bracket search of one threshold or edge, started from an estimate.
 
-    The estimate is the input at which the comparator input (the top-plate difference just
-    before the comparator clock rises) is zero, from a line through the two probes nearest to that zero.
-    Each end of the bracket is first brought within a reach of the estimate, RADIUS at the
-    start and 4 times wider after each probe that lands on the wrong side, and the bracket is
-    then halved down to RESOLUTION.
+    Until both sides have been seen, the estimate is the input at which the comparator input
+    (the top-plate difference just before the comparator clock rises) is zero, and each end of
+    the bracket is brought within a reach of it, RADIUS at the start and 4 times wider after each
+    probe that lands on the wrong side. Where another search lends its fitted law (borrowed),
+    the latest decision gives the distance to the threshold instead, and the reach is that
+    distance; at quarter scale the top plates still settle after the comparator clock rises, so
+    the comparator input misses the threshold there by hundreds of microvolts. Then the decision times give the estimate: a fit of
+    t = a - tau ln|vd - threshold| to the probes nearest the bracket, and the next probes sit
+    0.47 RESOLUTION either side of it. Where the fit is not possible, or the bracket did not halve
+    over the last two rounds, the bracket is halved. Each round returns one or two inputs, which
+    may run side by side.
     """
 
-    def __init__(self, label, ideal):
+    def __init__(self, label, ideal, borrowed=None):
         self.label = label
         self.ideal = ideal
+        self.borrowed = borrowed
         self.points = []
         self.reach = {True: 0, False: 0}
-        self.aim = None
+        self.aims = {}
+        self.widths = []
 
     def add(self, vd, probe):
         """Record a step, and widen the reach of a side that was missed."""
         below = below_edge(self.label, probe)
-        self.points.append((vd, below, probe["residue"]))
-        if self.aim is not None and self.aim != below:
-            self.reach[self.aim] += 1
-        self.aim = None
+        self.points.append((vd, below, probe["residue"], probe.get("decide_s"), probe.get("flag", 0)))
+        aim = self.aims.pop(vd, None)
+        if aim is not None and aim != below:
+            self.reach[aim] += 1
 
     @property
     def low(self):
-        below = [vd for vd, is_below, _ in self.points if is_below]
+        below = [point[0] for point in self.points if point[1]]
         return max(below) if below else None
 
     @property
     def high(self):
-        above = [vd for vd, is_below, _ in self.points if not is_below]
+        above = [point[0] for point in self.points if not point[1]]
         return min(above) if above else None
 
     def estimate(self):
@@ -184,43 +197,114 @@ class Search:
         plates, and is replaced by 1. The estimate only steers the search.
         """
         nearest = sorted(self.points, key=lambda point: abs(point[2]))
-        vd, _, residue = nearest[0]
+        vd, residue = nearest[0][0], nearest[0][2]
         slope = 1.0
-        for other_vd, _, other_residue in nearest[1:]:
-            if other_vd != vd:
-                slope = (other_residue - residue) / (other_vd - vd)
+        for point in nearest[1:]:
+            if point[0] != vd:
+                slope = (point[2] - residue) / (point[0] - vd)
                 break
         if not 0.5 <= slope <= 2:
             slope = 1.0
         return vd - residue / slope
 
-    def next(self):
-        """Return the next input to probe, or None when the bracket is narrow enough."""
+    def fitted(self, low, high):
+        """Return the threshold, a and tau that best fit the decision times, or None.
+
+        The fit takes the FIT_POINTS probes nearest the bracket. It needs three of them with a
+        decision time, and a tau between 5 and 200 ps. A flag-edge search that has seen a flag
+        takes no fit, since the flag edge is not where the decision time diverges.
+        """
+        points = list(self.points)
+        centre = 0.5 * (low + high)
+        if self.label == FLAG_EDGE and any(point[4] for point in points):
+            return None
+        usable = [point for point in points if point[3] is not None and np.isfinite(point[3])]
+        usable = sorted(usable, key=lambda point: abs(point[0] - centre))[:FIT_POINTS]
+        if len(usable) < 3:
+            return None
+        inputs = np.array([point[0] for point in usable])
+        times = np.array([point[3] for point in usable])
+        width = high - low
+        best = None
+        for threshold in np.linspace(low + 1e-3 * width, high - 1e-3 * width, 401):
+            design = np.column_stack([np.ones_like(inputs), -np.log(np.abs(inputs - threshold))])
+            solution, _, _, _ = np.linalg.lstsq(design, times, rcond=None)
+            error = float(np.sum((design @ solution - times) ** 2))
+            if best is None or error < best[0]:
+                best = (error, float(threshold), float(solution[0]), float(solution[1]))
+        if not 5e-12 <= best[3] <= 200e-12:
+            return None
+        return best[1:]
+
+    def law(self):
+        """Return a and tau of t = a - tau ln|vd - threshold| once a bracket is fitted, or None."""
+        low, high = self.low, self.high
+        if low is None or high is None or not low < high:
+            return None
+        fit = self.fitted(low, high)
+        return None if fit is None else fit[1:]
+
+    def distance(self):
+        """Return the input and the distance to the threshold that the borrowed law gives, or None.
+
+        The probe that decided last stands nearest the threshold, so its time gives the distance.
+        """
+        law = self.borrowed() if self.borrowed is not None else None
+        timed = [point for point in self.points if point[3] is not None and np.isfinite(point[3])]
+        if self.label == FLAG_EDGE and any(point[4] for point in timed):
+            return None
+        if law is None or not timed:
+            return None
+        vd, below, _, decide, _ = max(timed, key=lambda point: point[3])
+        a, tau = law
+        return vd, below, float(np.exp((a - decide) / tau))
+
+    def next_inputs(self):
+        """Return the next one or two inputs to probe, or [] when the bracket is narrow enough."""
         if not self.points:
-            return self.ideal
+            return [self.ideal]
         low, high = self.low, self.high
         if low is not None and high is not None:
             if low > high:
                 raise MeasurementError(f"{self.label}: a probe at {high:+.9e} V lies above one at {low:+.9e} V")
             if high - low <= RESOLUTION:
-                return None
+                return []
         if len(self.points) >= STEP_LIMIT:
             raise MeasurementError(f"{self.label}: no bracket after {STEP_LIMIT} steps")
 
         # bring each end within reach of the estimate
-        centre = self.estimate()
-        if low is not None:
-            centre = max(centre, low)
-        if high is not None:
-            centre = min(centre, high)
-        for below, end, sign in ((True, low, -1), (False, high, 1)):
-            reach = RADIUS * 4 ** self.reach[below]
-            if end is None or abs(end - centre) > 1.01 * reach:
-                self.aim = below
-                return centre + sign * reach
+        if low is None or high is None:
+            centre, radius = self.estimate(), RADIUS
+            found = self.distance()
+            if found is not None:
+                vd, below, distance = found
+                centre = vd + distance if below else vd - distance
+                radius = max(RADIUS, distance)
+            if low is not None:
+                centre = max(centre, low)
+            if high is not None:
+                centre = min(centre, high)
+            inputs = []
+            for below, end, sign in ((True, low, -1), (False, high, 1)):
+                reach = radius * 4 ** self.reach[below]
+                if end is None or abs(end - centre) > 1.01 * reach:
+                    vd = centre + sign * reach
+                    self.aims[vd] = below
+                    inputs.append(vd)
+            if inputs:
+                return inputs
 
-        # halve the bracket
-        return 0.5 * (low + high)
+        # close in on the fitted threshold, or halve the bracket
+        width = high - low
+        self.widths.append(width)
+        fit = self.fitted(low, high)
+        threshold = None if fit is None else fit[0]
+        stalled = len(self.widths) >= 3 and width > 0.5 * self.widths[-3]
+        if threshold is None or stalled:
+            return [0.5 * (low + high)]
+        guard = GUARD * RESOLUTION
+        inputs = [vd for vd in (threshold - guard, threshold + guard) if low < vd < high]
+        return inputs or [0.5 * (low + high)]
 
 
 def figures(finals, tight):

@@ -25,35 +25,47 @@ def delay_after(time, start, signal, level, after):
     return ends[0] - starts[0]
 
 
-def fit_regeneration(inputs, times):
+def fit_regeneration(inputs, times, positive=None):
     """Fit t = a - tau ln|v - offset| to decisions of both signs, and return (a, tau, offset).
 
-    The offset is the threshold that the comparator shows after its last decision, so the fit
-    needs inputs of both signs, each larger than the offset.
+    The offset is the threshold that the comparator shows after its last decision. positive holds
+    the sign that each input was decided (by default the sign of the input), and the threshold
+    lies between the largest input decided negative and the smallest decided positive, so a
+    comparator with an offset of its own needs inputs on both sides of it.
     """
     inputs = np.asarray(inputs, dtype=float)
     times = np.asarray(times, dtype=float)
     if inputs.size < 4 or inputs.size != times.size:
         raise MeasurementError("the regeneration fit needs four or more decisions, one for each input")
-    if not (np.any(inputs > 0) and np.any(inputs < 0)):
-        raise MeasurementError("the regeneration fit needs inputs of both signs")
+    positive = inputs > 0 if positive is None else np.asarray(positive, dtype=bool)
+    if positive.size != inputs.size:
+        raise MeasurementError("the regeneration fit needs one decided sign for each input")
+    if not (np.any(positive) and np.any(~positive)):
+        raise MeasurementError("the regeneration fit needs decisions of both signs")
+    below, above = np.max(inputs[~positive]), np.min(inputs[positive])
+    if not below < above:
+        raise MeasurementError(f"an input of {above:g} V decided positive below one of {below:g} V decided negative")
+
     # Fit in picoseconds and microvolts, where every parameter is of order one to a thousand
     picoseconds = times * 1e12
     microvolts = inputs * 1e6
-    smallest = np.min(np.abs(microvolts))
+    gap = (above - below) * 1e6
+    low, high = below * 1e6 + 0.05 * gap, above * 1e6 - 0.05 * gap
+    centre = 0.5 * (low + high)
 
     def residuals(params):
         intercept, tau, offset = params
         return intercept - tau * np.log(np.abs(microvolts - offset)) - picoseconds
 
-    slope, intercept = np.polyfit(np.log(np.abs(microvolts)), picoseconds, 1)
-    fit = least_squares(residuals, [intercept, max(-slope, 1.0), 0.0],
-                        bounds=([-np.inf, 0.0, -0.9 * smallest], [np.inf, np.inf, 0.9 * smallest]))
+    slope, intercept = np.polyfit(np.log(np.abs(microvolts - centre)), picoseconds, 1)
+    fit = least_squares(residuals, [intercept, max(-slope, 1.0), centre],
+                        bounds=([-np.inf, 0.0, low], [np.inf, np.inf, high]))
     intercept, tau, offset = fit.x
-    if not fit.success or tau <= 0:
+    # A latch regenerates with a tau of picoseconds; a fit at under 1 ps found no slowing down
+    if not fit.success or tau < 1.0:
         raise MeasurementError("decisions do not slow down as the input falls")
-    if abs(offset) >= 0.85 * smallest:
-        raise MeasurementError(f"the threshold moved by {offset:g} uV, near the smallest input")
+    if min(offset - low, high - offset) < 1e-3 * gap:
+        raise MeasurementError(f"the threshold fit ran onto a decided input, at {offset:g} uV")
 
     # Back to seconds and volts
     intercept = (intercept - tau * np.log(1e6)) * 1e-12

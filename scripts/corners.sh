@@ -30,6 +30,12 @@ sar8=signoff/sar8.toml
 crossed=benches/crossed/sar8_crossed.toml
 flag=signoff/sar_flaglatch.toml
 flag_crossed=benches/crossed/sar_flaglatch_crossed.toml
+comp=signoff/sar_comparator.toml
+comp_crossed=benches/crossed/sar_comparator_crossed.toml
+timer=signoff/sar_timer.toml
+timer_crossed=benches/crossed/sar_timer_crossed.toml
+clock=signoff/sar_clkgen.toml
+clock_crossed=benches/crossed/sar_clkgen_crossed.toml
 
 # Runs, cheap benches first
 # Each line holds the run's name, its configuration, its bench and the rest of its options.
@@ -41,6 +47,21 @@ RUNS=(
   "c3_flaglatch $flag flaglatch $fast_low"
   "c4_flaglatch $flag_crossed flaglatch --corner fast_rc_high"
   "c5_flaglatch $flag_crossed flaglatch --corner slow_rc_low"
+  "c1_comparator_cell $comp comparator_cell $slow_hot"
+  "c2_comparator_cell $comp comparator_cell $fast_cold"
+  "c3_comparator_cell $comp comparator_cell $fast_low"
+  "c4_comparator_cell $comp_crossed comparator_cell --corner fast_rc_high"
+  "c5_comparator_cell $comp_crossed comparator_cell --corner slow_rc_low"
+  "c1_timer_cell $timer timer_cell $slow_hot"
+  "c2_timer_cell $timer timer_cell $fast_cold"
+  "c3_timer_cell $timer timer_cell $fast_low"
+  "c4_timer_cell $timer_crossed timer_cell --corner fast_rc_high"
+  "c5_timer_cell $timer_crossed timer_cell --corner slow_rc_low"
+  "c1_clkgen_cell $clock clkgen_cell $slow_hot"
+  "c2_clkgen_cell $clock clkgen_cell $fast_cold"
+  "c3_clkgen_cell $clock clkgen_cell $fast_low"
+  "c4_clkgen_cell $clock_crossed clkgen_cell --corner fast_rc_high"
+  "c5_clkgen_cell $clock_crossed clkgen_cell --corner slow_rc_low"
   "c1_cdac $sar8 cdac $slow_hot --samples 3"
   "c2_cdac $sar8 cdac $fast_cold --samples 3"
   "c3_cdac $sar8 cdac $fast_low --samples 3"
@@ -74,6 +95,9 @@ declare -A FIGURES=(
   [timer_margin]="margin_tau metastable_lsb"
   [closewin]="errors"
   [flaglatch]="shortest_pulse_ps"
+  [comparator_cell]="decision_1lsb_ps decision_1mv_ps"
+  [timer_cell]="delay_tsel10_ps"
+  [clkgen_cell]="last_cycle_margin_ps ckc_after_done_mv"
   [offset]="offset_mv"
   [cdac]="dnl_max_lsb"
   [convert]="max_error_lsb flagged_conversions"
@@ -168,7 +192,7 @@ print_run() {
 
 # Note the netlists and layout before the runs
 stamp() {
-  md5sum build/sar_*.spice build/layout/sar_flaglatch.mag 2>/dev/null
+  md5sum build/sar_*.spice build/layout/sar_*.mag 2>/dev/null
 }
 before=$(stamp)
 

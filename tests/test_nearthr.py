@@ -317,22 +317,30 @@ def test_reversed_bracket_fails():
 
 # Search
 
-def comparator(threshold, zero, edge=None):
-    """Return a probe function: raw bit above threshold, flag below edge, input (vd - zero)."""
+def comparator(threshold, zero, edge=None, tau=28e-12, timed=True, flagged=False):
+    """Return a probe function: raw bit above threshold, flag below edge, input (vd - zero).
+
+    The decision time follows t = 600 ps - tau ln|vd - threshold|, as a regenerative latch does.
+    With flagged, every probe sets its flag, as the shortest timer does near a threshold.
+    """
     def probe(vd):
-        flag = int(edge is not None and threshold < vd < edge)
-        return {"decision": int(vd > threshold), "flag": flag, "residue": 0.975 * (vd - zero)}
+        flag = int(flagged or edge is not None and threshold < vd < edge)
+        result = {"decision": int(vd > threshold), "flag": flag, "residue": 0.975 * (vd - zero)}
+        if timed:
+            result["decide_s"] = 600e-12 - tau * np.log(max(abs(vd - threshold), 1e-12))
+        return result
     return probe
 
 
 def search(label, ideal, probe):
     engine = Search(label, ideal)
     steps = []
-    vd = engine.next()
-    while vd is not None:
-        steps.append(vd)
-        engine.add(vd, probe(vd))
-        vd = engine.next()
+    inputs = engine.next_inputs()
+    while inputs:
+        for vd in inputs:
+            steps.append(vd)
+            engine.add(vd, probe(vd))
+        inputs = engine.next_inputs()
     return engine, steps
 
 
@@ -347,7 +355,29 @@ def test_search_brackets_a_threshold(zero, offset):
 
 def test_search_near_its_estimate_is_short():
     _, steps = search(QUARTER, -64 * LSB, comparator(-0.4 + 5e-6, -0.4))
-    assert len(steps) == 6
+    assert len(steps) == 5
+
+
+@pytest.mark.parametrize("offset", [-500e-6, 500e-6])
+def test_search_far_from_its_estimate_closes_in_on_the_fit(offset):
+    engine, steps = search(QUARTER, -0.4, comparator(-0.4 + offset, -0.4 - 200e-6))
+    assert engine.low <= -0.4 + offset < engine.high
+    assert engine.high - engine.low <= RESOLUTION
+    assert len(steps) <= 9
+
+
+def test_search_without_decision_times_halves():
+    engine, steps = search(MID, 0.0, comparator(-40e-6, 0.0, timed=False))
+    assert engine.low <= -40e-6 < engine.high
+    assert engine.high - engine.low <= RESOLUTION
+    assert len(steps) >= 8
+
+
+@pytest.mark.parametrize("tau", [-28e-12, 1e-9])
+def test_search_with_implausible_decision_times_still_brackets(tau):
+    engine, _ = search(QUARTER, -0.4, comparator(-0.4 + 300e-6, -0.4 - 100e-6, tau=tau))
+    assert engine.low <= -0.4 + 300e-6 < engine.high
+    assert engine.high - engine.low <= RESOLUTION
 
 
 @pytest.mark.parametrize("width", [3e-7, 5e-6, 2e-3])
@@ -359,7 +389,7 @@ def test_search_brackets_the_flag_edge(width):
 
 def test_search_that_never_crosses_fails():
     with pytest.raises(MeasurementError, match=f"no bracket after {STEP_LIMIT} steps"):
-        search(MID, 0.0, lambda vd: {"decision": 0, "flag": 0, "residue": 0.975 * (vd - 1.0)})
+        search(MID, 0.0, lambda vd: {"decision": 0, "flag": 0, "residue": 0.975 * (vd - 1.0), "decide_s": 1e-9})
 
 
 @pytest.mark.parametrize("slope", [-0.975, 0.1, 5.0])
@@ -374,4 +404,35 @@ def test_search_with_crossed_decisions_fails():
     engine.add(1e-6, {"decision": 0, "flag": 0, "residue": 1e-6})
     engine.add(-1e-6, {"decision": 1, "flag": 0, "residue": -1e-6})
     with pytest.raises(MeasurementError, match="lies above"):
-        engine.next()
+        engine.next_inputs()
+
+
+def test_law_of_a_fitted_search_is_the_latch_law():
+    engine, _ = search(MID, 0.0, comparator(-40e-6, 0.0, flagged=True))
+    a, tau = engine.law()
+    assert a == pytest.approx(600e-12, abs=3e-12)
+    assert tau == pytest.approx(28e-12, rel=0.05)
+
+
+def test_law_needs_a_bracket():
+    engine = Search(MID, 0.0)
+    engine.add(0.0, comparator(-40e-6, 0.0)(0.0))
+    assert engine.law() is None
+
+
+@pytest.mark.parametrize("offset", [-500.3e-6, 500.3e-6])
+@pytest.mark.parametrize("shift", [0.0, 25e-12, -25e-12])
+def test_borrowed_law_shortens_the_approach(offset, shift):
+    engine = Search(QUARTER, -0.4, borrowed=lambda: (600e-12 + shift, 28e-12))
+    probe = comparator(-0.4 + offset, -0.4 - 200e-6, flagged=True)
+    steps = 0
+    inputs = engine.next_inputs()
+    while inputs:
+        for vd in inputs:
+            steps += 1
+            engine.add(vd, probe(vd))
+        inputs = engine.next_inputs()
+    assert engine.low <= -0.4 + offset < engine.high
+    assert engine.high - engine.low <= RESOLUTION
+    print(f"borrowed law {shift * 1e12:+.0f} ps, threshold {offset * 1e6:+.0f} uV: {steps} steps")
+    assert steps <= 8

@@ -30,6 +30,29 @@ def test_fit_offset_sign():
     assert offset == pytest.approx(-45e-6, rel=1e-3)
 
 
+@pytest.mark.parametrize("offset", [300e-6, -700e-6])
+def test_fit_places_an_offset_beyond_the_smallest_input(offset):
+    print(f"timing: a comparator offset of {offset * 1e6:+.0f} uV, decided signs given")
+    intercept, tau, found = fit_regeneration(INPUTS, decisions(5e-10, 27e-12, offset), INPUTS > offset)
+    assert found == pytest.approx(offset, rel=1e-3)
+    assert tau == pytest.approx(27e-12, rel=1e-4)
+    assert intercept == pytest.approx(5e-10, rel=1e-6)
+
+
+def test_fit_refuses_signs_out_of_order():
+    print("timing: an input decided positive below one decided negative fails")
+    positive = INPUTS > 0
+    positive[0], positive[1] = False, True
+    with pytest.raises(MeasurementError, match="decided positive below"):
+        fit_regeneration(INPUTS, decisions(5e-10, 27e-12, 0.0), positive)
+
+
+def test_fit_needs_one_sign_per_input():
+    print("timing: a short list of decided signs fails")
+    with pytest.raises(MeasurementError, match="one decided sign"):
+        fit_regeneration(INPUTS, decisions(5e-10, 27e-12, 0.0), (INPUTS > 0)[:-1])
+
+
 def test_fit_needs_both_signs():
     print("timing: inputs of one sign fail")
     with pytest.raises(MeasurementError):

@@ -15,7 +15,7 @@ sar_timer delay in the whole converter
 .include $ROOT/spice/sar8.spice
 .model sar8_backend d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar8_backend.vvp"] delay=1p
 
-.param vcm=0.9 kref=1.026 code=218 select1=1 select0=0
+.param vcm=0.9 kref=1.028 code=218 select1=1 select0=0
 
 * Keep trtol at 7, because XSPICE devices cut it to 1 and the back end samples only at CLK edges.
 .options xtrtol=7 klu

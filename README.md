@@ -71,7 +71,7 @@ Pass the tests (the measurement code's tests, after every netlist, the drawn lay
 | Port | Direction | Description |
 |---|---|---|
 | VINP, VINN | analog in | Input, 1.6 Vpp differential full scale (1 LSB = 6.25 mV), common mode 0.9 V |
-| VREFP, VREFM, VREFN | reference in | 0.8 kref, 0.4 kref and 0 V with kref = 1.026, one set for every corner |
+| VREFP, VREFM, VREFN | reference in | 0.8 kref, 0.4 kref and 0 V with kref = 1.028, one set for every corner |
 | CLK | in | Sample clock, high (track) for 25% of the period and never less than 10 ns |
 | TSEL1, TSEL0 | in | Timer delay: 00 shortest, 10 nominal (use in operation), 01 and 11 between and beyond |
 | RST_N | in | Back-end reset, asserted asynchronously; it may be released at any time |
@@ -79,7 +79,7 @@ Pass the tests (the measurement code's tests, after every netlist, the drawn lay
 | OVR | out | A flag was set in the conversion that DOUT shows, or no conversion has passed since reset |
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 125 C |
 
-kref is 1 + Cp/Ctot of the typical schematic. The CDAC alone gives Cp/Ctot = 1.9% (benches/char/cdac_settle.sp); with the comparator's input pair on the top plates the gain of the typical convert run gives 2.6%.
+kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/char/cdac_settle.sp), and with the comparator's input pair on the top plates the gain of the typical convert run on the schematics gave 2.6%. The drawn comparator adds 2.7 to 2.9 fF of wiring to each input, 0.23% of the 1.198 pF that an AC run of the CDAC cell at tt gives for a top plate, so kref is 1.028.
 
 ## Blocks
 
@@ -87,11 +87,11 @@ kref is 1 + Cp/Ctot of the typical schematic. The CDAC alone gives Cp/Ctot = 1.9
 |---|---|---|
 | sar_bootstrap | cells/sar_bootstrap.sch | Bootstrapped NMOS switch with a MIM boost capacitor and its clock drivers |
 | sar_cdac | cells/sar_cdac.sch | One side: 128 cap_mim_m3_1 units of 2 um x 2 um in groups of 64 to 1 plus a dummy, bottom-plate switches and drivers |
-| sar_comparator | cells/sar_comparator.sch | StrongARM with LVT cross-coupled pairs and every internal node reset (the tail too), NOR SR latch, VALID from the StrongARM outputs |
-| sar_clkgen | cells/sar_clkgen.sch | Self-timed loop: CKC, one-hot state stepped when VALID falls, settling delay, DONE, RSTL |
-| sar_timer | cells/sar_timer.sch | Current-starved ramp started by CKC: an nfet_01v8 gate as the ramp capacitor and short-channel LVT starving devices, TSEL-weighted and driven to the rails, so that the delay follows the comparator's decision time |
+| sar_comparator | cells/sar_comparator.sch, layout/sar_comparator.tcl | StrongARM with LVT cross-coupled pairs and every internal node reset (the tail too), NOR SR latch, VALID from the StrongARM outputs; drawn with a common-centroid input pair (two rows, BBAA over AABB, with dummies) and a mirror-symmetric core |
+| sar_clkgen | cells/sar_clkgen.sch, layout/sar_clkgen.tcl | Self-timed loop: CKC, one-hot state stepped when VALID falls, settling delay, DONE, RSTL; drawn in three rows, the nine state stages from one procedure |
+| sar_timer | cells/sar_timer.sch, layout/sar_timer.tcl | Current-starved ramp started by CKC: an nfet_01v8 gate as the ramp capacitor and short-channel LVT starving devices, TSEL-weighted and driven to the rails, so that the delay follows the comparator's decision time; drawn with the four starving devices side by side beside the ramp capacitor |
 | sar_bitlatch | cells/sar_bitlatch.sch | Transparent decision latch and loaded latch, driving the 3-level switch controls |
-| sar_flaglatch | cells/sar_flaglatch.sch, layout/sar_flaglatch.tcl | NAND3 of TOUT, CKC and S<k> into a set-reset latch; drawn, and simulated extracted in every bench |
+| sar_flaglatch | cells/sar_flaglatch.sch, layout/sar_flaglatch.tcl | NAND3 of TOUT, CKC and S<k> into a set-reset latch; drawn |
 | sar8 | spice/sar8.spice | The level above: wiring, estimated wire loads, and the back end through d_cosim |
 | sar8_backend | rtl/sar8_backend.sv | Reset synchroniser, raw register, correction encoder and output register |
 

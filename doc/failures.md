@@ -60,7 +60,19 @@ After the timer was resized, the near-threshold bench found both quarter-scale f
 
 ## Quarter-scale decision moved with tighter tolerances
 
-In the same tt run, the quarter-scale conversion just above the threshold decided bit 6 as 0 when it was repeated with vntol and reltol 100 times tighter, so the bench failed. At vntol 1e-9 and reltol 1e-4 the top plates after the MSB switching moved by 26 uV between inputs 0.94 uV apart, so those tolerances do not resolve a 1 uV bracket after the first cycle. The mid-scale decisions held. The quarter-scale search now runs at reltol 1e-5, where a hand run at tt put the threshold about 10 uV from the one found at 1e-4 and flagged both finals. Its repeat above the threshold at vntol 1e-12 failed to converge at the first time point, so the repeat runs at vntol 1e-11. At reltol 1e-5 the search takes about 15 steps of 5 minutes, more than the sign-off's limit allows, and the three near-threshold rows stay in signoff/pending. The fix is a quarter-scale search that starts from an estimate of the threshold.
+In the same tt run, the quarter-scale conversion just above the threshold decided bit 6 as 0 when it was repeated with vntol and reltol 100 times tighter, so the bench failed. At vntol 1e-9 and reltol 1e-4 the top plates after the MSB switching moved by 26 uV between inputs 0.94 uV apart, so those tolerances do not resolve a 1 uV bracket after the first cycle. The mid-scale decisions held. The quarter-scale search now runs at reltol 1e-5, where a hand run at tt put the threshold about 10 uV from the one found at 1e-4 and flagged both finals. Its repeat above the threshold at vntol 1e-12 failed to converge at the first time point, so the repeat runs at vntol 1e-11. At reltol 1e-5 the search took about 15 steps of 5 minutes, more than the sign-off's limit allowed. The next entry has the fix.
+
+## Quarter-scale search started hundreds of microvolts off
+
+The search steered each step by the comparator input, the top-plate difference read just before the comparator clock rises. At quarter scale the top plates still settle after that edge, so the threshold lay where that reading was about -690 uV, not zero, and the search widened its reach from 15 uV to 1275 uV before it had a bracket and then halved it ten times (`signoff sim signoff/sar8.toml nearthr --corner tt`, 15 steps). The decision time tells the distance instead. The mid-scale search now fits t = a - tau ln|vd - threshold| to its steps and lends that law to the other two searches, so the latest decision gives the distance to the threshold, and inside a bracket each search fits its own steps and probes 0.47 uV either side of the fitted threshold, two runs side by side. A search whose fit fails or stops halving its bracket halves it instead.
+
+## Flag latch too slow at ss, 1.62 V, 125 C
+
+At that crossed case the drawn flag latch needed an overlap of 107.1 ps of TOUT with CKC to set, against the 100 ps of its row (doc/corners.md, run c1_flaglatch). Its NAND3 has three NMOS in series, and they were 0.84 um wide. They are now 1.26 um wide, and `signoff sim signoff/sar_flaglatch.toml flaglatch --corner slow --at temp=125` on the redrawn, extracted latch gives 78.5 ps.
+
+## RSTL too early at ff, 1.98 V, -40 C
+
+At that crossed case the clock generator raised RSTL 0.891 ns after CLK, and the window-closing bench asks for 0.95 ns (doc/corners.md, run c2_closewin), because the bit latches must not reset before the raw register has captured. The delay comes from three inverters of 0.7 um length, and ff at -40 C makes them fastest. They are now 0.9 um long. `signoff sim` of closewin with the schematic clock generator gave 1.17 ns at that case and 2.46 ns at ss, 1.62 V, 125 C, where RSTL still rises 13.1 ns before the next sample.
 
 ## Shortest timer fired after a 1 uV decision at ss, 1.62 V, 125 C
 
