@@ -176,9 +176,10 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
    * - L5
      - CI took 60 minutes on 8 cores for the schematic alone.
      - a CI time-out blocks every change
-     - Searches that stop after the cycle under test and start near the threshold, three
-       searches side by side, the sine noise stepped only in the windows. The wall time is
-       printed by .ci/run and stands in the README.
+     - The near-threshold bench runs outside CI (``make nearthr``), the searches start from
+       the decision time's distance to the threshold, the offset bisection takes 11 steps,
+       and the sine noise is stepped only in the windows. A clean-clone run of .ci/run with
+       the drawn core took 54 minutes, with the sine benches stopped early (signoff/pending).
      - .ci/run
    * - L6
      - The comparator uses about 0.9 pJ a decision against its 0.2 pJ budget.
@@ -244,8 +245,9 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
        schematic, from 15 um risers on DIP and DIN beside the CKD lines and long logic-row
        wiring on the VALID path.
      - eats into the timer's margin and the bit-cycle budget
-     - DI straps under the cross-coupled pair, CKD away from DI and OUT, the VALID path
-       redrawn, and a row on the plan's figure, a 1 LSB decision within 1 ns at every corner.
+     - DI straps under the cross-coupled pair, CKD away from DI and OUT, the VALID path in one
+       row, and a row on the plan's figure, a 1 LSB decision within 1 ns at every corner: 701,
+       969 and 588 ps at tt, slow and fast (signoff run signoff/sar_comparator.toml).
      - comparator_cell (signoff/sar_comparator.toml), timer_margin
    * - L15
      - The drawn comparator has an offset of its own (the timer margin bench found its
@@ -255,3 +257,13 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
      - The fit takes the sign that each input was decided and places the threshold between
        the inputs decided each way.
      - timer_margin; tests/test_timing.py
+   * - L16
+     - With every drawn cell extracted the converter reads code centres up to 6 LSB off at
+       slow and 1 LSB off at tt, unflagged, where the schematics read none. In a saved run the
+       comparator decided +3.8 mV the wrong way, late, in a cycle where CKC rose over 731 ps
+       behind the slow edge of SETTLE.
+     - blocks function and startup at slow; the SNDR rows have no figure on the drawn core
+     - Not mended. Three attempts (kref again, the VALID to SETTLE coupling taken out, a
+       longer settling delay) left it as it was, and a buffer after SETTLE brought slow to
+       3 LSB. Next: trace the comparator's late decisions inside the converter.
+     - convert; signoff/pending

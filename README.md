@@ -15,40 +15,39 @@ While CLK is high the bootstrapped switches track the inputs onto the CDAC top p
 
 ## Results
 
-Every figure below comes from the transistor netlists of the cells: the schematics, with the flag latch extracted from its drawn layout (capacitance only), at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low). No figure comes from a model yet. The last column names the run, from the list under the table.
+Every figure below comes from the transistor netlists at the corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 125 C, low). The comparator, clock generator, timer and flag latch are drawn, and every bench of the converter simulates them extracted from their layouts (capacitance only), with the bootstrap switches, the CDAC and the bit latches as schematics. No figure comes from a model yet. The Netlist column says which netlists a figure comes from, and the last column names the run, from the list under the table.
 
 | Row | Limit | tt | slow | fast | Netlist | Run |
 |---|---|---|---|---|---|---|
-| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | 0 LSB | schematic, flag latch extracted | A |
-| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | schematic, flag latch extracted | A |
-| startup: wrong codes after four starts | 0 | 0 | 0 | 0 | schematic, flag latch extracted | B (tt), A (slow, fast) |
-| near_threshold_bracket, near_threshold_flag, near_threshold_error | 1 uV, 0, 1 LSB | not measured: the bench fails (pending) | | | schematic, flag latch extracted | C |
-| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.9 dB | 47.8 dB | 48.1 dB | schematic, flag latch extracted | D |
-| comparator noise used by the sine bench, an estimate from .noise (no limit) | | 368 uV | 262 uV | 532 uV | schematic, flag latch extracted | D |
-| flagged fraction of the sine (no limit) | | 0 | 0 | 0 | schematic, flag latch extracted | D |
-| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 336 uW | 262 uW | 546 uW | schematic, flag latch extracted | D |
-| sndr_24msps (stretch) | 41 dB | 48.7 dB | 47.1 dB | 48.5 dB | schematic, flag latch extracted | D |
-| timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 6.25 tau | 4.71 tau | 4.55 tau | schematic, flag latch extracted | E |
-| timer_metastable_range: at the nominal timer | 1/16 LSB | 7.5e-8 LSB | 8.4e-10 LSB | 9.8e-6 LSB | schematic, flag latch extracted | E |
-| offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV | | | schematic; the extracted figure waits for the drawn comparator | F |
-| cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.045 LSB | | | schematic | G |
-| window_close: changes between CLK rise and RSTL | 0 | 0 | not run here | 0 | schematic | J |
-| shortest_pulse: shortest set pulse of the flag latch | 100 ps | 68.5 ps | 93.9 ps | 57.4 ps | extracted | H |
-| logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | Icarus | I |
+| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 1 LSB | 6 LSB (pending) | 1 LSB | drawn core extracted | K |
+| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | drawn core extracted | K |
+| startup: wrong codes after four starts | 0 | 0 | 8 (pending) | 0 | drawn core extracted | K |
+| near_threshold_bracket, near_threshold_flag, near_threshold_error | 1 uV, 0, 1 LSB | 0.89 uV, 0, 1 LSB, but a tighter repeat moved a decision (pending) | a tighter repeat moved a decision (pending) | not run | timer and flag latch extracted | M |
+| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | not measured: the bench stopped (pending) | | | drawn core extracted | K |
+| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | not measured: the bench stopped (pending) | | | drawn core extracted | K |
+| sndr_24msps (stretch) | 41 dB | not measured: the bench stopped | | | drawn core extracted | K |
+| timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 5.32 tau | 4.58 tau | 4.00 tau | comparator, timer, flag latch extracted | K |
+| timer_metastable_range: at the nominal timer | 1/16 LSB | 5.3e-07 LSB | 2.9e-08 LSB | 3.0e-05 LSB | comparator, timer, flag latch extracted | K |
+| offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV (K), 3.22 mV (L) | | | schematic, as signoff's table marks both runs; no extracted figure yet (pending) | K, L |
+| cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.045 LSB | | | schematic CDAC | K |
+| window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | clock generator, timer, flag latch extracted | K |
+| logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | Icarus | K |
+
+The drawn cells, each signed off in its own configuration with DRC in the kit's KLayout deck and in Magic's full rules, an LVS match and its row (run K):
+
+| Cell | Row | Limit | tt | slow | fast | Area |
+|---|---|---|---|---|---|---|
+| sar_comparator | decision_1lsb: later of the +1 LSB and -1 LSB decisions | 1000 ps | 701 ps | 969 ps | 588 ps | 488 um2 |
+| sar_clkgen | last_cycle_margin: DONE to CLK rise with every decision as slow as the shortest timer | at least 0 | 27.4 ns | 17.5 ns | 31.5 ns | 841 um2 |
+| sar_timer | delay_tsel10: CKC to TOUT at TSEL 10 | 780 to 3500 ps | 1145 ps | 1747 ps | 915 ps | 169 um2 |
+| sar_flaglatch | shortest_pulse: shortest overlap that sets F | 100 ps | 52.6 ps | 70.6 ps | 44.0 ps | 30 um2 |
 
 Runs:
-- A: a clean-clone run of `.ci/run` at commit fe333ad (`signoff run signoff/sar8.toml`), stopped after its convert and startup runs had ended, so that the sign-off could start again with the near-threshold bench bounded.
-- B: `signoff sim signoff/sar8.toml startup --corner tt`.
-- C: `signoff sim signoff/sar8.toml nearthr --corner tt`, hand runs with the sign-off's cells. Both mid-scale and both quarter-scale finals were flagged within brackets of 0.94 uV (codes 128 and 64 with OVR). At reltol 1e-4 the quarter-scale decision above its threshold changed when repeated at 100 times tighter tolerances; at reltol 1e-5 the bench needed 100 minutes at tt, so the sign-off stops it at 20 minutes a corner, as signoff/pending says.
-- D: `signoff sim signoff/sar8.toml sine --corner CORNER` and `... sine24 --corner CORNER` at tt, slow and fast. `make main` gave 52.6 dB and 334 uW at tt on the schematic flag latch, and drew doc/sine_tt_spectrum.png.
-- E: `signoff sim signoff/sar8.toml timer_margin --corner tt,slow,fast`.
-- F: `signoff sim signoff/sar8.toml offset --corner tt`, 30 fixed-seed samples, after the comparator's tail reset.
-- G: `signoff sim signoff/sar8.toml cdac --corner tt`, 30 fixed-seed samples, from before this timer and comparator; the CDAC has not changed since.
-- H: `signoff run signoff/sar_flaglatch.toml`, which also holds the flag latch to zero DRC errors and an LVS match.
-- I: `signoff sim signoff/sar8.toml reset`.
-- J: `signoff sim signoff/sar8.toml closewin --corner fast,tt`; RSTL rose 1.04 ns after CLK at fast, against the bench's 0.95 ns.
+- K: a clean-clone run of `.ci/run` at commit c9eb2bf with an empty HOME (`signoff run` of signoff/sar8.toml and of each drawn cell's configuration), 54 minutes on 8 cores. Every drawn cell's configuration passed. The converter's sign-off failed on four rows that were not yet in signoff/pending (startup at slow, and sndr_tt, sndr and power, whose bench stopped), and those rows stand there now; the commit after c9eb2bf changes only signoff/pending and the documents.
+- L: `signoff sim signoff/sar8.toml offset --corner tt --schematic`, the same 30 fixed-seed samples on the comparator's schematic.
+- M: `signoff sim signoff/sar8.toml nearthr --corner tt` and `--corner slow`, hand runs while the bench was still in signoff/sar8.toml, with the timer and flag latch extracted and the comparator and clock generator still schematics. At tt all six finals converted within 1 LSB, flagged wherever the shortest timer runs, in brackets of 0.45 uV (mid-scale), 0.89 uV (quarter-scale) and 0.55 uV (flag 7 edge), but the quarter-scale final above its threshold decided the other way at tolerances 100 times tighter; at slow the mid-scale final below its threshold did. The bench now runs outside CI with `make nearthr`, and signoff/pending says why its rows are open.
 
-The power figure leaves out the back end, which runs as logic through d_cosim and draws no current in ngspice. Its share is to come from the flow's power report, which is not built yet. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending with the cells not yet drawn. doc/corners.md gives the crossed corners, which you run with `make corners` outside CI.
+The figures that miss (function and startup at slow) come from conversions of the drawn core that are up to 6 LSB off at slow, unflagged; doc/failures.md and signoff/pending say what was tried. The sine benches stopped in run K before their transients: their noise estimate asks for an inner vector of the comparator's VALID port, which the extracted comparator's wiring capacitance brings among the input stage's nets, so SNDR and power have no figure on the drawn core (signoff/pending). On the schematics with the flag latch extracted they were 51.9, 47.8 and 48.1 dB at tt, slow and fast and 336 uW at tt, before the drawing. The power figure leaves out the back end, which runs as logic through d_cosim and draws no current in ngspice; its share is to come from the flow's power report, which is not built yet. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending. doc/corners.md gives the crossed corners, which you run with `make corners` outside CI.
 
 A row in signoff/pending is not met or not built; `signoff run` prints every row with its figure.
 
@@ -65,6 +64,11 @@ Pass the tests (the measurement code's tests, after every netlist, the drawn lay
     bash scripts/setup.sh && make test
 
 `signoff` is the project's sign-off tool and must be installed. `signoff run signoff/sar8.toml` runs every bench at every corner and holds each figure to the specification, and `.ci/run` runs it after the tests and prints signoff/pending. Only a last line of SIGNOFF PASS is signed off. While SIGNOFF OPEN is printed, every failure is a row of signoff/pending.
+
+`.ci/run` also signs off each drawn cell (signoff/sar_comparator.toml, sar_clkgen.toml, sar_timer.toml and sar_flaglatch.toml: DRC in the kit's KLayout deck and in Magic's full rules, LVS, extraction, the cell's own row and the planted layout faults). Two longer sweeps run outside CI, and their results stand in the docs:
+
+    make nearthr    # the near-threshold bench at tt, slow and fast, about two hours of one core a corner
+    make corners    # each block's shortest bench at the five crossed corners (doc/corners.md)
 
 ## Ports
 
@@ -97,21 +101,24 @@ kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/cha
 
 ## Benches
 
-| Bench | File | What it runs | CPU on one core |
+| Bench | File | What it runs | Minutes of one core, tt and slowest corner (run K) |
 |---|---|---|---|
-| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 8.3 min at ss 125 C, 14.4 min at ff -40 C (crossed cases) |
-| startup | benches/startup.py | Four runs of six conversions after RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N | 13.5 min at tt, an earlier timer (four decks, two at a time) |
-| nearthr | benches/nearthr.py | TSEL 00: bisection of the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6; TSEL 10: bisection onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | 162 min at tt, three runs at a time, 100 min wall (run C) |
-| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows; SNDR, power and flagged fraction | 34.6 min at tt, 43.6 min at slow (run D) |
-| sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | 33.0 min at tt, 37.2 min at slow (run D) |
-| timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln(v - offset) gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | 6.0 to 6.7 min (crossed cases) |
-| offset | benches/offset.sp | Comparator with both CDAC sides as its load, bisection of the input offset; 30 mismatch samples | about 2 min a sample (five samples at tt in 10.1 min) |
-| cdac | benches/cdac.sp | Both CDAC sides, the charge of each group switched in turn, DNL from the weights; 30 mismatch samples | about 1 min a sample (three samples in 2.7 to 4.0 min) |
-| closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 7.5 to 8.6 min (crossed cases) |
+| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 15.5 at tt, 16.5 at slow |
+| startup | benches/startup.py | Four runs of six conversions after RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N | 20.3 at tt, 19.8 at slow (four decks, two at a time) |
+| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows; SNDR, power and flagged fraction | stopped after its noise estimate in run K; 34.6 at tt and 43.6 at slow on the schematics before the drawing |
+| sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | stopped after its noise estimate in run K; 33.0 at tt and 37.2 at slow on the schematics before the drawing |
+| timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln|v - threshold|, with the threshold between the inputs decided each way, gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | 10.3 at tt, 10.6 at slow |
+| offset | benches/offset.sp | Comparator with both CDAC sides as its load, an 11-step bisection of the input offset; 30 mismatch samples at tt | 1.4 to 3.4 a sample |
+| cdac | benches/cdac.sp | Both CDAC sides, the charge of each group switched in turn, DNL from the weights; 30 mismatch samples at tt | 1.1 to 1.7 a sample |
+| closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 11.9 at tt, 12.2 at slow |
 | reset | tb/sar8_backend_reset_tb.sv | Icarus reset test of the back end: power-up in reset, release with CLK parked, reset while running, release next to an edge; DOUT and OVR are watched for X or Z at every change from the first assertion of reset | seconds |
-| flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | 0.5 to 0.7 min; its whole configuration 1.8 min |
+| comparator_cell | benches/comparator_cell.sp (signoff/sar_comparator.toml) | The drawn comparator alone deciding +-1 LSB and +-1 mV, each after a large decision of the other sign | about 0.6 |
+| clkgen_cell | benches/clkgen_cell.sp (signoff/sar_clkgen.toml) | The drawn clock generator at 16 MS/s with a stand-in comparator as slow as the shortest timer allows: eight CKC pulses, DONE before CLK rises, no CKC after DONE | 3.0 to 3.8 |
+| timer_cell | benches/timer_cell.sp (signoff/sar_timer.toml) | The drawn timer at its four TSEL settings after the shortest precharge, loaded by seven flag latches | about 0.2 |
+| flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | about 0.7 |
+| nearthr | benches/nearthr.py (benches/longer/sar8_nearthr.toml, outside CI) | TSEL 00: searches onto the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6 and by the decision time's distance to the threshold; TSEL 10: onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | 140 at tt (run M) |
 
-The CPU column is the user time that `time` gave for runs of this design, each sharing the 8 cores with 10 to 20 other simulations, which makes a run up to twice as slow as alone. The crossed cases are the runs of doc/corners.md, and the letters name runs of the results table. The whole sign-off runs every bench at the three corners side by side, and .ci/run prints its wall time.
+The whole-converter and block benches of signoff/sar8.toml give the wall minutes of their single-threaded runs in run K, where the sign-off ran the three corners side by side on 8 cores; a run of mismatch samples gives the range of its samples. The cell benches give the CPU minutes of their runs of `make corners` (doc/corners.md).
 
 The sine benches add the comparator's noise as seeded sources coupled onto the top plates through 1 fF each (benches/topplate.inc, which every whole-converter bench carries), because ngspice devices are silent in transient. Its size is an estimate from .noise of the comparator's input stage, taken from the comparator netlist as signed off and biased as in its integration phase, at the bench's own corner. ngspice has no periodic noise analysis, so the figure is an estimate and the bench prints it.
 
@@ -124,7 +131,7 @@ The characterisation decks in benches/char are run by hand with the kit's model 
 | cells | xschem schematics and symbols of the leaf cells |
 | spice | the hand-written top level |
 | rtl, sim, tb | the back end, its d_cosim wrapper and its reset test |
-| benches | the sign-off benches and the characterisation decks |
+| benches | the sign-off benches, the characterisation decks (char), the crossed-corner configurations (crossed) and the near-threshold configuration outside CI (longer) |
 | sar8meas | measurement code (conversions, SNDR, DNL, start-up, near-threshold figures) |
 | layout | the Magic script of each drawn cell and the script of its picture |
 | tests | its tests, with test inputs in tests/cases and planted faults in tests/faults |

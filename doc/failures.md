@@ -82,6 +82,10 @@ With a MIM ramp capacitor and long-channel starving devices, the timer margin be
 
 The timer margin bench decides each input after a decision of the other sign with CKC low for 0.9 ns, and its fit finds the threshold moved toward the last decision by 59 uV at tt, 105 uV at slow and 53 uV at fast (`signoff sim signoff/sar8.toml timer_margin --corner tt,slow,fast`). The StrongARM's tail node had no reset device and started each decision from a voltage left by the last one, so a PMOS now resets it to VDD while CKC is low. The shift above remains with the tail reset in place and was not traced to a node. It is under 0.03 LSB, so it costs nothing in accuracy, and the bench fits the threshold together with the regeneration constant so that its 1 uV decision is taken from the moved threshold.
 
-## Code errors of 1 LSB with the drawn clock generator
+## Code errors with the drawn core
 
-With every drawn cell extracted, `signoff sim signoff/sar8.toml convert --corner tt` read 12 of the 17 code centres 1 LSB off, in both directions, where the schematics had read none. The same run with the clock generator's schematic and the other three cells extracted read none, and with the comparator's schematic and the other three extracted it read two (the codes at the top, 1 LSB inward). In a copy of the deck that saved the inner nodes, code 248 read 247 because bit 3 was decided 0 with +3.96 mV at the comparator's input. In that cycle CKC rose over 731 ps (10 to 90%) instead of about 400 ps, since it follows READY, which follows the slow falling edge of SETTLE, the end of the settling delay. The state S3 was still rising when CKC rose, because the drawn state clock carries about 30 fF of wiring against its 5 fF estimate. The comparator alone, driven with an 800 ps CKC ramp in its own bench, decided +1 mV and -1 mV right, so the cause lies in how the converter's timing moves with these slow edges, which was not traced further. The rows still hold (function_tt allows 1 LSB). Not mended yet: the next step is a buffer after SETTLE, so that READY and CKC switch fast, and stronger state clock drivers.
+With every drawn cell extracted, `signoff sim signoff/sar8.toml convert` read 12 of the 17 code centres 1 LSB off at tt, in both directions, and codes up to 6 LSB off at slow, none flagged, where the schematics had read none. At tt the same run with the clock generator's schematic and the other three cells extracted read none, and with the comparator's schematic two. At slow they read 2 and 4 LSB. In a copy of the tt deck that saved the inner nodes, code 248 read 247 because bit 3 was decided 0 with +3.8 mV at the comparator's input, 917 ps after CKC rose, where a decision of that size takes about 700 ps. In that cycle CKC rose over 731 ps (10 to 90%) instead of about 400 ps, since it follows READY, which follows the slow falling edge of SETTLE, the end of the settling delay, and the state S3 was still rising, since the drawn state clock carries about 30 fF of wiring against its 5 fF estimate. The comparator alone, driven with an 800 ps CKC ramp in its own bench, decided +1 mV and -1 mV right. Three attempts left the errors as they were: kref derived again for the drawn comparator's input wiring (1.028), the 1.7 fF between VALID and SETTLE taken out of the extracted clock generator (still 6 LSB at slow), the settling delay's slow devices lengthened from 0.25 to 0.4 um in that netlist (6 LSB at slow, 2 at tt). A fourth, two inverters after SETTLE so that CKC rises fast, gave 3 LSB at slow and 2 at tt, so the slow clock edge is not the whole cause. Not mended yet: the next step is a trace of the comparator's late decisions inside the converter, where its inputs are the floating top plates rather than the driven inputs of its own bench. The function row at slow stands in signoff/pending.
+
+## Sine bench stopped on the extracted comparator
+
+In the clean-clone run of .ci/run at commit c9eb2bf the sine and sine24 benches stopped at every corner before their transients, because the window deck of their noise estimate asked for v(x1.valid). The estimate finds the comparator's input stage by its role and takes every net that a device or capacitor of the stage touches as a bias net, and in the extracted comparator a wiring capacitance joins the stage to VALID, a port of the cell, which has no inner vector in ngspice. Not mended in this stop: a port among those nets must be read by the name of the node outside the cell. The SNDR and power rows stand in signoff/pending.
