@@ -88,4 +88,4 @@ With every drawn cell extracted, `signoff sim signoff/sar8.toml convert` read 12
 
 ## Sine bench stopped on the extracted comparator
 
-In the clean-clone run of .ci/run at commit c9eb2bf the sine and sine24 benches stopped at every corner before their transients, because the window deck of their noise estimate asked for v(x1.valid). The estimate finds the comparator's input stage by its role and takes every net that a device or capacitor of the stage touches as a bias net, and in the extracted comparator a wiring capacitance joins the stage to VALID, a port of the cell, which has no inner vector in ngspice. Not mended in this stop: a port among those nets must be read by the name of the node outside the cell. The SNDR and power rows stand in signoff/pending.
+In the clean-clone run of .ci/run at commit c9eb2bf the sine and sine24 benches stopped at every corner before their transients, because the window deck of their noise estimate asked for v(x1.valid). The estimate finds the comparator's input stage by its role and takes every net that a device or capacitor of the stage touches as a bias net, and in the extracted comparator a wiring capacitance joins the stage to VALID, a port of the cell, which has no inner vector in ngspice. A copy of the project patched to read a port by the name of the node outside the cell got one step further and stopped at the estimate's own check at tt: the copy of the extracted input stage, split into fingers and dummies, was not saturated at the bias it was given. Not mended in this stop. The SNDR and power rows stand in signoff/pending.
