@@ -89,3 +89,15 @@ With every drawn cell extracted, `signoff sim signoff/sar8.toml convert` read 12
 ## Sine bench stopped on the extracted comparator
 
 In the clean-clone run of .ci/run at commit c9eb2bf the sine and sine24 benches stopped at every corner before their transients, because the window deck of their noise estimate asked for v(x1.valid). The estimate finds the comparator's input stage by its role and takes every net that a device or capacitor of the stage touches as a bias net, and in the extracted comparator a wiring capacitance joins the stage to VALID, a port of the cell, which has no inner vector in ngspice. A copy of the project patched to read a port by the name of the node outside the cell got one step further and stopped at the estimate's own check at tt: the copy of the extracted input stage, split into fingers and dummies, was not saturated at the bias it was given. Not mended in this stop. The SNDR and power rows stand in signoff/pending.
+
+## Drawn comparator slower than its schematic
+
+The first drawing of the comparator decided 1 mV 100 ps later than its schematic at tt and 170 ps later at slow (`signoff sim signoff/sar_comparator.toml comparator_cell`), because DIP and DIN climbed 15 um of metal 2 beside the CKD lines (5.8 fF each against a 1 fF estimate) and the VALID path ran through long logic-row wiring. DIP and DIN are now short straps under the cross-coupled pair, CKD keeps away from DI and OUT, and the VALID chain sits in one row in order. `signoff run signoff/sar_comparator.toml` gives 701, 969 and 588 ps for a 1 LSB decision at tt, slow and fast, against the plan's 1 ns.
+
+## A partial ninth CKC after DONE
+
+In the first drawing of the clock generator READY rose before DONE had lowered ALLOW through three minimum-size gates, so CKC rose to 99 mV at tt and 187 mV at slow after the last cycle (`signoff sim signoff/sar_clkgen.toml clkgen_cell`). The DONEB inverter's NMOS, the ALLOWB NAND's PMOS and the ALLOW inverter's NMOS are now wider, CKC stays under 5 mV after DONE at every corner, and the bench fails when CKC passes a quarter of the supply after DONE.
+
+## Timer margin refused the drawn comparator
+
+On the drawn comparator the timer margin bench stopped twice. At slow its first time step failed on the branch of the 0 V VSS source, so VSS is now the ground node itself. At tt and fast the 0.2 mV inputs decided against their sign, because the drawn comparator's threshold sits about 280 uV off, and the fit refused them. The fit now takes the sign that each input was decided and places the threshold between the inputs decided each way (tests/test_timing.py).
