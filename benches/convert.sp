@@ -7,7 +7,8 @@
 .func vdiff(code) {(code-127.5)*lsb}
 
 * XSPICE devices make ngspice cut trtol to 1, which triples the time steps of the analog
-* part; the back end samples only at CLK edges, so the default of 7 is kept.
+* part; the back end samples only at CLK edges, so the default of 7 is kept, and
+* benches/stepguard.inc bounds the steps while the comparator decides.
 .options xtrtol=7 klu
 
 * supplies and references
@@ -68,6 +69,7 @@ covr ovr 0 10f
 
 * top-plate load of the noise coupling, no noise
 .include $ROOT/benches/topplate.inc
+.include $ROOT/benches/stepguard.inc
 vnoisep noise_p 0 0
 vnoisen noise_n 0 0
 

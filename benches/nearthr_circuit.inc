@@ -7,7 +7,8 @@
 .param vcm=0.9 kref=1.028
 
 * XSPICE devices make ngspice cut trtol to 1, which triples the time steps of the analog
-* part; the back end samples only at CLK edges, so the default of 7 is kept.
+* part; the back end samples only at CLK edges, so the default of 7 is kept, and
+* benches/stepguard.inc bounds the steps while the comparator decides.
 .options xtrtol=7 klu
 
 * supplies and references
@@ -41,6 +42,7 @@ xadc vinp vinn refp refm refn clk tsel1 tsel0 rst_n
 
 * top-plate load, no noise
 .include $ROOT/benches/topplate.inc
+.include $ROOT/benches/stepguard.inc
 vnoisep noise_p 0 0
 vnoisen noise_n 0 0
 

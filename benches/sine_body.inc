@@ -5,13 +5,15 @@
 
 .include $ROOT/spice/sar8.spice
 .include $ROOT/benches/topplate.inc
+.include $ROOT/benches/stepguard.inc
 .model sar8_backend d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar8_backend.vvp"] delay=1p
 
 .param lsb=6.25m vcm=0.9 kref=1.028
 .param period={1/fs} thigh={0.25/fs}
 
 * XSPICE devices make ngspice cut trtol to 1, which triples the time steps of the analog
-* part; the back end samples only at CLK edges, so the default of 7 is kept.
+* part; the back end samples only at CLK edges, so the default of 7 is kept, and
+* benches/stepguard.inc bounds the steps while the comparator decides.
 .options xtrtol=7 klu
 
 * supplies and references

@@ -48,6 +48,7 @@ cout1 dout1 0 10f
 cout0 dout0 0 10f
 covr ovr 0 10f
 .include {root}/benches/topplate.inc
+.include {root}/benches/stepguard.inc
 vnoisep noise_p 0 0
 vnoisen noise_n 0 0
 {forced}
