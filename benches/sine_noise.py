@@ -9,7 +9,7 @@ sys.path.insert(0, ROOT)
 from deckrun import run_deck  # noqa: E402
 from sar8meas import MeasurementError  # noqa: E402
 from sar8meas.comparator_noise import (  # noqa: E402
-    copy_lines, describe, integration_phase, read_figures, read_stage, threshold_current)
+    copy_lines, describe, integration_phase, read_figures, read_stage, threshold_current, window_vector)
 from sar8meas.injection import conversion_windows, noise_points, pwl_lines, source_rms  # noqa: E402
 from sar8meas.waves import read_table  # noqa: E402
 
@@ -102,7 +102,7 @@ if abs(v(copy_{drain_p}) - v(copy_{drain_n})) gt 1e-6
   echo "estimate: the input pair's drains differ"
   set failed = 1
 end
-if @m.{pair_p}.m{pair_model}[vds] lt @m.{pair_p}.m{pair_model}[vdsat]
+if abs(@m.{pair_p}.m{pair_model}[vds]) lt @m.{pair_p}.m{pair_model}[vdsat]
   echo "estimate: the input device is not saturated"
   set failed = 1
 end
@@ -137,7 +137,7 @@ def estimate(folder, header, netlist, vdd, low):
 
     # Run a clock step of the real cell
     nets = [stage.out_p, stage.out_n, *stage.bias_nets]
-    vectors = " ".join(["v(ckc)", *(f"v(x1.{net})" for net in nets)])
+    vectors = " ".join(["v(ckc)", *(window_vector(stage, net) for net in nets)])
     deck = WINDOW_DECK.format(header=header, netlist=netlist, load_model=stage.load.model,
                               load_params=stage.load.params, current=threshold_current(stage.load),
                               vectors=vectors)

@@ -77,6 +77,13 @@ class Stage:
         return [self.tail_net, self.drain_p, self.drain_n, self.out_p, self.out_n]
 
 
+def window_vector(stage, net):
+    """Return the vector of a net in the window deck: a port by its node outside the cell."""
+    if net in stage.ports:
+        return f"v({PORTS[stage.ports.index(net)]})"
+    return f"v(x1.{net})"
+
+
 def read_subckt(path, name):
     """Return the ports and elements of one subcircuit of a SPICE netlist."""
     if not os.path.isfile(path):
@@ -256,13 +263,14 @@ def describe(stage):
 def integration_phase(columns, stage, vdd, start_level):
     """Return the tail gate, the integration window and the level of each bias net.
 
-    The table holds v(ckc), v(x1.NET) of every output and bias net, from a clock step of the
+    The table holds v(ckc) and every output and bias net, v(x1.NET) inside the cell or v(PORT)
+    for a port that wiring capacitance brings among the bias nets, from a clock step of the
     real cell. The tail is the tail candidate whose gate rises first after CKC, the window
     runs from that gate's crossing of VDD/2 to the outputs' common mode falling to start_level,
     and each bias net takes the rail it sits nearest at mid-window.
     """
     time = columns["time"]
-    column = lambda net: f"v(x1.{net})"  # noqa: E731
+    column = lambda net: window_vector(stage, net)  # noqa: E731
     missing = [column(net) for net in [stage.out_p, stage.out_n, *stage.bias_nets] if column(net) not in columns]
     if "v(ckc)" not in columns or missing:
         raise MeasurementError(f"window table lacks {', '.join(missing) or 'v(ckc)'}")
@@ -333,8 +341,18 @@ def copy_lines(stage, levels):
     lines.append("* bias nets at their integration levels")
     for net in stage.bias_nets:
         lines.append(f"vbias_{net} bias_{net} 0 {levels[net]:.6g}")
-    pair = (names[stage.pair_p[0].name], names[stage.pair_n[0].name])
+    pair = (names[oriented(stage.pair_p, stage.drain_p).name], names[oriented(stage.pair_n, stage.drain_n).name])
     return "\n".join(lines), pair
+
+
+def oriented(devices, drain):
+    """Return the first device whose drain is on the given net, else the first device.
+
+    An extracted finger may name its source first; its vds then reads negative."""
+    for device in devices:
+        if device.nodes[0] == drain:
+            return device
+    return devices[0]
 
 
 def threshold_current(device):

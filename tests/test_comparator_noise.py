@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from sar8meas import MeasurementError
-from sar8meas.comparator_noise import copy_lines, integration_phase, read_figures, read_stage, threshold_current
+from sar8meas.comparator_noise import (
+    copy_lines, integration_phase, read_figures, read_stage, threshold_current, window_vector)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.8
@@ -176,3 +177,43 @@ def test_garbled_figures_fail(tmp_path, text):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_figures(str(tmp_path / "none.log"), ["noise_uv"])
+
+
+def test_extracted_form_roles_and_ports():
+    print("reading the comparator in extracted form")
+    stage = read_stage(case("extracted"))
+    assert names(stage.pair_p) == ["x6", "x7"]
+    assert names(stage.pair_n) == ["x8", "x9"]
+    assert (stage.tail_net, stage.drain_p, stage.drain_n) == ("tail", "dip", "din")
+    assert names(stage.tail_candidates) == ["x4", "x5"]
+    assert "x10" not in names(stage.devices)
+    assert stage.bias_nets == ["ckd", "v0", "valid"]
+    assert window_vector(stage, "valid") == "v(valid)"
+    assert window_vector(stage, "v0") == "v(x1.v0)"
+    text, pair = copy_lines(stage, {"ckd": VDD, "v0": VDD, "valid": 0.0})
+    # the finger that names its drain first is the one whose vds is read
+    assert pair == ("xcopy_7", "xcopy_8")
+    assert "ccopy_w3 bias_valid copy_outp" in text
+    assert "vbias_valid bias_valid 0 0" in text
+
+
+@pytest.mark.parametrize("first", ["x6", "x7"])
+def test_pair_device_is_oriented_in_both_orders(first):
+    stage = read_stage(case("extracted"))
+    stage.pair_p.sort(key=lambda device: device.name != first)
+    _, pair = copy_lines(stage, {"ckd": VDD, "v0": VDD, "valid": 0.0})
+    assert pair[0] == "xcopy_7"
+
+
+def test_window_reads_a_port_by_its_outer_node():
+    stage = read_stage(case("extracted"))
+    columns = window_table()
+    columns["v(x1.v0)"] = np.full_like(columns["time"], VDD)
+    columns["v(valid)"] = np.zeros_like(columns["time"])
+    gate, _, window, levels = integration_phase(columns, stage, VDD, 1.5)
+    assert gate == "ckd"
+    assert window == pytest.approx(120e-12, abs=2e-12)
+    assert levels == {"ckd": VDD, "v0": VDD, "valid": 0.0}
+    del columns["v(valid)"]
+    with pytest.raises(MeasurementError):
+        integration_phase(columns, stage, VDD, 1.5)
