@@ -30,13 +30,12 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={0.29*wn} as={0.
 * The shortest timer setting fires 737 ps after CKC at tt, 1067 ps at slow and 597 ps at fast,
 * and a decision that takes longer sets a flag. These are timer_00_ps of the timer_margin bench
 * on the drawn timer and comparator (signoff sim signoff/sar8.toml timer_margin). The reset times
-* come from a hand probe of the comparator schematic at the three corners, as it stood after its
-* tail reset: a 0.4 V (64 LSB) input through 100 ohm onto 1.2 pF a side, CKC through 50 ohm with
-* 50 ps edges and 30 fF on VALID, timed from CKC falling to VALID falling in its second cycle.
-* VALID fell 534 ps, 816 ps and 424 ps after CKC. The supply names the corner, and the decision
-* times are rounded up.
+* come from a hand probe of the drawn comparator, extracted, at the three corners: a 0.4 V
+* (64 LSB) input through 100 ohm onto 1.2 pF a side, CKC through 50 ohm with 50 ps edges and
+* 30 fF on VALID, timed from CKC falling to VALID falling in its second cycle. VALID fell
+* 570 ps, 902 ps and 437 ps after CKC. The supply names the corner, and the times are rounded up.
 .param tdecide={vdd < 1.7 ? 1067p : (vdd > 1.9 ? 597p : 737p)}
-.param treset={vdd < 1.7 ? 816p : (vdd > 1.9 ? 424p : 534p)}
+.param treset={vdd < 1.7 ? 902p : (vdd > 1.9 ? 437p : 570p)}
 
 * supplies
 vdd vdd 0 {vdd}

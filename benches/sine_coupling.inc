@@ -1,10 +1,12 @@
 * sar8 coupling gain of the top-plate noise sources, and the length of a conversion
 * The deck sets fs and includes the body. Late in the window of sample 1, once its conversion
-* is done and the top plates float, the sources step by +0.5 V and -0.5 V. The change of the
-* top plates' difference over the change of the sources' difference is the coupling gain. The
-* conversion of sample 1 lasts from its CLK fall to the rise of DONE.
+* is done and the top plates float, the sources step by +0.5 V and -0.5 V, 1.2 ns before CLK
+* rises, and the top plates are read 0.5 ns later. The change of the top plates' difference
+* over the change of the sources' difference is the coupling gain. The conversion of sample 1
+* lasts from its CLK fall to the rise of DONE.
+* At 24 MS/s and slow the drawn core's conversion ends 1.9 ns before CLK rises.
 .param amplitude={0.8*10**(-1/20)} fin={31*fs/64} offset=0
-.param t_step={20n+2*period-3n} coupling_step=0.5
+.param t_step={20n+2*period-1.2n} coupling_step=0.5
 .csparam t_step={t_step}
 .csparam coupling_step={coupling_step}
 
@@ -35,9 +37,10 @@ if t_fall gt 0
   meas tran t_done when v(xadc.xcore.done)=$&vhalf rise=1 td=$&t_fall
 end
 
-* top plates and DONE before the step and 2 ns after it
+* top plates and DONE before the step and 0.5 ns after it
+* The 1 kohm and 1 fF of each source settle in picoseconds.
 let t_before = t_step - 0.2e-9
-let t_after = t_step + 2e-9
+let t_after = t_step + 0.5e-9
 meas tran before_p find v(xadc.xcore.topp) at=$&t_before
 meas tran before_n find v(xadc.xcore.topn) at=$&t_before
 meas tran after_p find v(xadc.xcore.topp) at=$&t_after

@@ -179,7 +179,10 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
      - The near-threshold bench runs outside CI (``make nearthr``), the searches start from
        the decision time's distance to the threshold, the offset bisection takes 11 steps,
        and the sine noise is stepped only in the windows. A clean-clone run of .ci/run with
-       the drawn core took 54 minutes, with the sine benches stopped early (signoff/pending).
+       the drawn core took 54 minutes, with the sine benches stopped early. The step guard
+       of L16 and the sine benches running again on the drawn core make the converter's
+       runs longer: a sine run took 55 minutes at tt and 50 at fast in run N, so CI now runs
+       over the 60-minute aim. Splitting the sine record over two decks is the next step.
      - .ci/run
    * - L6
      - The comparator uses about 0.9 pJ a decision against its 0.2 pJ budget.
@@ -258,12 +261,15 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
        the inputs decided each way.
      - timer_margin; tests/test_timing.py
    * - L16
-     - With every drawn cell extracted the converter reads code centres up to 6 LSB off at
-       slow and 1 LSB off at tt, unflagged, where the schematics read none. In a saved run the
-       comparator decided +3.8 mV the wrong way, late, in a cycle where CKC rose over 731 ps
-       behind the slow edge of SETTLE.
-     - blocks function and startup at slow; the SNDR rows have no figure on the drawn core
-     - Not mended. Three attempts (kref again, the VALID to SETTLE coupling taken out, a
-       longer settling delay) left it as it was, and a buffer after SETTLE brought slow to
-       3 LSB. Next: trace the comparator's late decisions inside the converter.
-     - convert; signoff/pending
+     - With every drawn cell extracted the converter read code centres up to 6 LSB off at
+       slow and 1 LSB off at tt, unflagged, where the schematics read none (run K). The cause
+       was the bench, not the circuit: with trtol 7 ngspice stepped up to 200 ps through the
+       comparator's regeneration, and the latch resolved either way (bit 0 decided 0 with
+       +6.8 mV at its input).
+     - blocked function and startup at slow, and hid whether any decision was right
+     - Every whole-converter bench includes benches/stepguard.inc, which sets a breakpoint
+       every 50 ps while CKC is high and VALID low. The convert deck then read 0, 0 and
+       1 LSB at tt, slow and fast, and startup 0 wrong codes at each (run N). Four earlier
+       attempts on the circuit (kref, the VALID to SETTLE coupling, a longer settling
+       delay, a buffer after SETTLE) are in the design failures note.
+     - convert, startup, sine

@@ -19,35 +19,37 @@ Every figure below comes from the transistor netlists at the corners of the spec
 
 | Row | Limit | tt | slow | fast | Netlist | Run |
 |---|---|---|---|---|---|---|
-| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 1 LSB | 6 LSB (pending) | 1 LSB | drawn core extracted | K |
-| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | drawn core extracted | K |
-| startup: wrong codes after four starts | 0 | 0 | 8 (pending) | 0 | drawn core extracted | K |
+| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | N |
+| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | drawn core extracted | N |
+| startup: wrong codes after four starts | 0 | 0 | 0 | 0 | drawn core extracted | N |
 | near_threshold_bracket, near_threshold_flag, near_threshold_error | 1 uV, 0, 1 LSB | 0.89 uV, 0, 1 LSB, but a tighter repeat moved a decision (pending) | a tighter repeat moved a decision (pending) | not run | timer and flag latch extracted | M |
-| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | not measured: the bench stopped (pending) | | | drawn core extracted | K |
-| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | not measured: the bench stopped (pending) | | | drawn core extracted | K |
-| sndr_24msps (stretch) | 41 dB | not measured: the bench stopped | | | drawn core extracted | K |
+| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.1 dB | 47.9 dB | 48.8 dB | drawn core extracted | N |
+| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 411 uW | | | drawn core extracted | N |
+| flagged fraction of the 64 sine conversions (no limit) | | 0 | 0 | 0 | drawn core extracted | N |
+| sndr_24msps (stretch) | 41 dB | not measured yet on the drawn core; run P of CI gives it | | | drawn core extracted | |
 | timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 5.32 tau | 4.58 tau | 4.00 tau | comparator, timer, flag latch extracted | K |
 | timer_metastable_range: at the nominal timer | 1/16 LSB | 5.3e-07 LSB | 2.9e-08 LSB | 3.0e-05 LSB | comparator, timer, flag latch extracted | K |
-| offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV (K), 3.22 mV (L) | | | schematic, as signoff's table marks both runs; no extracted figure yet (pending) | K, L |
+| offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV (K), 3.22 mV (L) | | | K: comparator extracted, with the CDAC's schematic as its load, which is why signoff's table marks the run as schematic; L: comparator schematic | K, L |
 | cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.045 LSB | | | schematic CDAC | K |
 | window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | clock generator, timer, flag latch extracted | K |
 | logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | Icarus | K |
 
-The drawn cells, each signed off in its own configuration with DRC in the kit's KLayout deck and in Magic's full rules, an LVS match and its row (run K):
+The drawn cells, each signed off in its own configuration with DRC in the kit's KLayout deck and in Magic's full rules, an LVS match and its row (run K, and run N for the clock generator's row after its bench took the drawn comparator's reset times):
 
 | Cell | Row | Limit | tt | slow | fast | Area |
 |---|---|---|---|---|---|---|
 | sar_comparator | decision_1lsb: later of the +1 LSB and -1 LSB decisions | 1000 ps | 701 ps | 969 ps | 588 ps | 488 um2 |
-| sar_clkgen | last_cycle_margin: DONE to CLK rise with every decision as slow as the shortest timer | at least 0 | 27.4 ns | 17.5 ns | 31.5 ns | 841 um2 |
+| sar_clkgen | last_cycle_margin: DONE to CLK rise with every decision as slow as the shortest timer | at least 0 | 27.1 ns (N) | 16.8 ns (N) | 31.4 ns (N) | 841 um2 |
 | sar_timer | delay_tsel10: CKC to TOUT at TSEL 10 | 780 to 3500 ps | 1145 ps | 1747 ps | 915 ps | 169 um2 |
 | sar_flaglatch | shortest_pulse: shortest overlap that sets F | 100 ps | 52.6 ps | 70.6 ps | 44.0 ps | 30 um2 |
 
 Runs:
-- K: a clean-clone run of `.ci/run` at commit c9eb2bf with an empty HOME (`signoff run` of signoff/sar8.toml and of each drawn cell's configuration), 54 minutes on 8 cores. Every drawn cell's configuration passed. The converter's sign-off failed on four rows that were not yet in signoff/pending (startup at slow, and sndr_tt, sndr and power, whose bench stopped), and those rows stand there now; the commit after c9eb2bf changes only signoff/pending and the documents.
+- K: a clean-clone run of `.ci/run` at commit c9eb2bf with an empty HOME (`signoff run` of signoff/sar8.toml and of each drawn cell's configuration), 54 minutes on 8 cores. Every drawn cell's configuration passed. The converter's figures of function, startup and sine in that run came from benches without the step guard below, and are replaced by run N.
 - L: `signoff sim signoff/sar8.toml offset --corner tt --schematic`, the same 30 fixed-seed samples on the comparator's schematic.
-- M: `signoff sim signoff/sar8.toml nearthr --corner tt` and `--corner slow`, hand runs while the bench was still in signoff/sar8.toml, with the timer and flag latch extracted and the comparator and clock generator still schematics. At tt all six finals converted within 1 LSB, flagged wherever the shortest timer runs, in brackets of 0.45 uV (mid-scale), 0.89 uV (quarter-scale) and 0.55 uV (flag 7 edge), but the quarter-scale final above its threshold decided the other way at tolerances 100 times tighter; at slow the mid-scale final below its threshold did. The bench now runs outside CI with `make nearthr`, and signoff/pending says why its rows are open.
+- M: `signoff sim signoff/sar8.toml nearthr --corner tt` and `--corner slow`, hand runs while the bench was still in signoff/sar8.toml, with the timer and flag latch extracted and the comparator and clock generator still schematics, and without the step guard. At tt all six finals converted within 1 LSB, flagged wherever the shortest timer runs, in brackets of 0.45 uV (mid-scale), 0.89 uV (quarter-scale) and 0.55 uV (flag 7 edge), but the quarter-scale final above its threshold decided the other way at tolerances 100 times tighter; at slow the mid-scale final below its threshold did. The bench now runs outside CI with `make nearthr`, and signoff/pending says why its rows are open.
+- N: runs with the step guard at commit aa98c1c: `signoff sim signoff/sar8.toml BENCH --corner C -j 1` for startup and sine at each corner, and the convert deck of run K with the step guard included, run by hand with ngspice at each corner; one core a run, five to nine runs at a time on 8 cores; and `signoff run signoff/sar_clkgen.toml` after benches/clkgen_cell.sp took the reset times of the drawn comparator (570, 902 and 437 ps from CKC falling to VALID falling, against 534, 816 and 424 ps for its schematic), which passed.
 
-The figures that miss (function and startup at slow) come from conversions of the drawn core that are up to 6 LSB off at slow, unflagged; doc/failures.md and signoff/pending say what was tried. The sine benches stopped in run K before their transients: their noise estimate asks for an inner vector of the comparator's VALID port, which the extracted comparator's wiring capacitance brings among the input stage's nets, so SNDR and power have no figure on the drawn core (signoff/pending). On the schematics with the flag latch extracted they were 51.9, 47.8 and 48.1 dB at tt, slow and fast and 336 uW at tt, before the drawing. The power figure leaves out the back end, which runs as logic through d_cosim and draws no current in ngspice; its share is to come from the flow's power report, which is not built yet. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending. doc/corners.md gives the crossed corners, which you run with `make corners` outside CI.
+Every whole-converter bench now holds ngspice's time step under about 20 ps while the comparator decides (benches/stepguard.inc). Without it ngspice stepped up to 200 ps through the comparator's regeneration, and the latch resolved either way: in run K the drawn core read code centres up to 6 LSB off at slow and 8 wrong codes after the starts, where it reads none now. The design failures note ("Code errors with the drawn core") gives the trace. The power figure leaves out the back end, which runs as logic through d_cosim and draws no current in ngspice; its share is to come from the flow's power report, which is not built yet. The drawn core draws 411 uW at tt against 336 uW on the schematics before the drawing. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending with the near-threshold rows. The crossed corners, which you run with `make corners` outside CI, are in doc/corners.md.
 
 A row in signoff/pending is not met or not built; `signoff run` prints every row with its figure.
 
@@ -101,11 +103,11 @@ kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/cha
 
 ## Benches
 
-| Bench | File | What it runs | Minutes of one core, tt and slowest corner (run K) |
+| Bench | File | What it runs | Minutes of one core, tt and slowest corner (run K, or N where it names N) |
 |---|---|---|---|
-| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 15.5 at tt, 16.5 at slow |
-| startup | benches/startup.py | Four runs of six conversions after RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N | 20.3 at tt, 19.8 at slow (four decks, two at a time) |
-| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows; SNDR, power and flagged fraction | stopped after its noise estimate in run K; 34.6 at tt and 43.6 at slow on the schematics before the drawing |
+| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 13.2 at tt, 15.3 at slow (N) |
+| startup | benches/startup.py | Four runs of six conversions after RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N | 35 at tt, 30 at slow (N, four decks, two at a time) |
+| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows; SNDR, power and flagged fraction | 57 at tt, 66 at slow (N) |
 | sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | stopped after its noise estimate in run K; 33.0 at tt and 37.2 at slow on the schematics before the drawing |
 | timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln|v - threshold|, with the threshold between the inputs decided each way, gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | 10.3 at tt, 10.6 at slow |
 | offset | benches/offset.sp | Comparator with both CDAC sides as its load, an 11-step bisection of the input offset; 30 mismatch samples at tt | 1.4 to 3.4 a sample |
@@ -118,7 +120,9 @@ kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/cha
 | flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | about 0.7 |
 | nearthr | benches/nearthr.py (benches/longer/sar8_nearthr.toml, outside CI) | TSEL 00: searches onto the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6 and by the decision time's distance to the threshold; TSEL 10: onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | 140 at tt (run M) |
 
-The whole-converter and block benches of signoff/sar8.toml give the wall minutes of their single-threaded runs in run K, where the sign-off ran the three corners side by side on 8 cores; a run of mismatch samples gives the range of its samples. The cell benches give the CPU minutes of their runs of `make corners` (doc/corners.md).
+The whole-converter and block benches of signoff/sar8.toml give the wall minutes of their single-threaded runs in run K, where the sign-off ran the three corners side by side on 8 cores, or in run N, five to nine runs at a time; a run of mismatch samples gives the range of its samples. The cell benches give the CPU minutes of their runs of `make corners` (doc/corners.md).
+
+Every whole-converter bench includes benches/stepguard.inc. While CKC is high and VALID low, a gated digital oscillator there sets a breakpoint every 50 ps, so that ngspice's step stays under about 20 ps while the comparator regenerates and nowhere else; it touches no node of the circuit.
 
 The sine benches add the comparator's noise as seeded sources coupled onto the top plates through 1 fF each (benches/topplate.inc, which every whole-converter bench carries), because ngspice devices are silent in transient. Its size is an estimate from .noise of the comparator's input stage, taken from the comparator netlist as signed off and biased as in its integration phase, at the bench's own corner. ngspice has no periodic noise analysis, so the figure is an estimate and the bench prints it.
 

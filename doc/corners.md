@@ -25,11 +25,27 @@ Each drawn cell's own bench ran once at each case, on its extracted layout (capa
 | clkgen_cell | last_cycle_margin_ps | last_cycle_margin, at least 0 | 18776 met | 31706 met | 22484 met | 31533 met | 17519 met |
 | clkgen_cell | ckc_after_done_mv | the bench fails above a quarter of the supply | 2.7 | 0.8 | 2.7 | 4.5 | 0.5 |
 
-You get these with `scripts/corners.sh build/corners NAME` for the runs named c1_flaglatch to c5_clkgen_cell, three at a time. They took 0.7, 0.6, 0.2 and 3.0 to 3.8 CPU minutes a run for the four benches.
+You get these with `scripts/corners.sh build/corners NAME` for the runs named c1_flaglatch to c5_clkgen_cell, three at a time. The clkgen_cell runs above used its stand-in comparator's reset times from the comparator's schematic; the bench now types those of the drawn comparator, which are up to 86 ps longer, and was not run again at the crossed cases. They took 0.7, 0.6, 0.2 and 3.0 to 3.8 CPU minutes a run for the four benches.
+
+## Results of the converter on the drawn core
+
+These runs are c1 to c5 of `scripts/corners.sh` for convert, timer_margin and closewin, on the drawn core extracted (comparator, clock generator, timer and flag latch) with the step guard in the convert deck, one core a run, made at commit aa98c1c. Closewin at case 2 is the run after the RSTL mend below.
+
+| Bench | Figure | Row | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|---|
+| convert | max_error_lsb | function, at most 2 LSB | 1 met | 1 met | 1 met | 1 met | 2 met |
+| convert | flagged_conversions | no limit | 0 | 0 | 0 | 0 | 0 |
+| timer_margin | margin_tau | timer_margin, at least 3 tau | not measured | 3.89 met | 4.39 met | 4.01 met | 4.59 met |
+| timer_margin | metastable_lsb | timer_metastable_range, at most 0.0625 LSB | not measured | 5.9e-5 met | 6.3e-6 met | 3.0e-5 met | 2.9e-8 met |
+| closewin | errors | window_close, 0 checks | 0 met | 0 met | 0 met | 0 met | 0 met |
+
+They took 13 to 20 CPU minutes a convert run, 7 to 9 a timer_margin run and 8 to 10 a closewin run.
+
+**Case 1, timer_margin, not measured.** The bench stopped with "the threshold fit ran onto a decided input, at -180 uV". At ss, 1.62 V and 125 C the drawn comparator's threshold after a negative decision lies just above -0.2 mV: the -0.2 mV input was decided negative in 1286 ps, against 1066 ps for +0.2 mV and 1066 ps for -0.5 mV, so it sat within a few microvolts of the threshold, and the fit keeps its threshold 5% of the gap (20 uV) away from any decided input. The comparator decided all ten inputs by their sign. Not mended: the bench's inputs are fixed, and a case whose threshold lands next to one of them needs either more inputs or a fit that may come that close. This case stays listed here.
 
 ## Results of the converter's blocks, before the drawing
 
-These runs were made on the schematic netlists with the flag latch extracted, before the comparator, clock generator and timer were drawn, with kref = 1.026. They are the runs c0 to c5 of `scripts/corners.sh` for flaglatch, cdac, offset, timer_margin, closewin and convert, 31 runs of one core each that took 208 CPU minutes. They were not run again on the drawn core, except the two below that missed.
+These runs were made on the schematic netlists with the flag latch extracted, before the comparator, clock generator and timer were drawn, with kref = 1.026. They are the runs c0 to c5 of `scripts/corners.sh` for flaglatch, cdac, offset, timer_margin, closewin and convert, 31 runs of one core each that took 208 CPU minutes. The converter's own benches ran again on the drawn core above; offset and cdac did not.
 
 | Bench | Figure | Row | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|---|---|
@@ -50,8 +66,8 @@ The offset figures are an indication only, since the row asks for the sigma of 3
 
 **Case 1, flaglatch.** The drawn flag latch needed an overlap of TOUT with CKC of 107.1 ps to set, against its row's 100 ps. Its NAND3 NMOS are now 1.26 um wide instead of 0.84, and run c1_flaglatch above gives 78.5 ps on the redrawn latch.
 
-**Case 2, convert.** The conversion of +659.375 mV (the centre of code 233) set a flag and gave 234, within the 2 LSB row. The codes showed the gain error that one reference factor leaves at each case.
+**Case 2, convert, before the drawing.** The conversion of +659.375 mV (the centre of code 233) set a flag and gave 234, within the 2 LSB row. The codes showed the gain error that one reference factor leaves at each case. On the drawn core with the step guard it read 1 LSB off at most and flagged none.
 
 ## What was not run
 
-The converter-level benches (timer_margin, closewin, offset, convert) did not run again at the crossed cases on the drawn core, apart from closewin at case 2. The drawn core reads codes up to 6 LSB off at the locked slow corner (signoff/pending), so its crossed cases wait for that mend. The offset ran 5 of the row's 30 samples and the CDAC 3 of 30, so neither sigma nor worst sample stands for its row. The longer whole-converter benches (startup, nearthr, sine and sine24) did not run at the crossed cases.
+The offset ran 5 of the row's 30 samples and the CDAC 3 of 30 at the crossed cases, before the drawing, so neither sigma nor worst sample stands for its row, and the offset bench did not run at them again with the drawn comparator. The longer whole-converter benches (startup, nearthr, sine and sine24) did not run at the crossed cases.

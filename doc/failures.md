@@ -48,7 +48,7 @@ With .meas lines in the netlist and a .control section that calls run, ngspice i
 
 ## Whole-converter runs too slow for the CI budget
 
-The first convert run took 17 minutes at typical. ngspice cuts trtol to 1 when a circuit holds XSPICE devices, which tripled the number of time steps; `.options xtrtol=7` keeps the default, and KLU and a larger print step did the rest. The convert run now takes about 4 minutes at typical with the same 17 codes.
+The first convert run took 17 minutes at typical. ngspice cuts trtol to 1 when a circuit holds XSPICE devices, which tripled the number of time steps; `.options xtrtol=7` keeps the default, and KLU and a larger print step did the rest. The convert run now takes about 4 minutes at typical with the same 17 codes. Trtol 7 later proved too coarse where the comparator decides (see Code errors with the drawn core), and benches/stepguard.inc now holds the step short there.
 
 ## Timer fired early in the later bit cycles
 
@@ -84,11 +84,15 @@ The timer margin bench decides each input after a decision of the other sign wit
 
 ## Code errors with the drawn core
 
-With every drawn cell extracted, `signoff sim signoff/sar8.toml convert` read 12 of the 17 code centres 1 LSB off at tt, in both directions, and codes up to 6 LSB off at slow, none flagged, where the schematics had read none. At tt the same run with the clock generator's schematic and the other three cells extracted read none, and with the comparator's schematic two. At slow they read 2 and 4 LSB. In a copy of the tt deck that saved the inner nodes, code 248 read 247 because bit 3 was decided 0 with +3.8 mV at the comparator's input, 917 ps after CKC rose, where a decision of that size takes about 700 ps. In that cycle CKC rose over 731 ps (10 to 90%) instead of about 400 ps, since it follows READY, which follows the slow falling edge of SETTLE, the end of the settling delay, and the state S3 was still rising, since the drawn state clock carries about 30 fF of wiring against its 5 fF estimate. The comparator alone, driven with an 800 ps CKC ramp in its own bench, decided +1 mV and -1 mV right. Three attempts left the errors as they were: kref derived again for the drawn comparator's input wiring (1.028), the 1.7 fF between VALID and SETTLE taken out of the extracted clock generator (still 6 LSB at slow), the settling delay's slow devices lengthened from 0.25 to 0.4 um in that netlist (6 LSB at slow, 2 at tt). A fourth, two inverters after SETTLE so that CKC rises fast, gave 3 LSB at slow and 2 at tt, so the slow clock edge is not the whole cause. Not mended yet: the next step is a trace of the comparator's late decisions inside the converter, where its inputs are the floating top plates rather than the driven inputs of its own bench. The function row at slow stands in signoff/pending.
+With every drawn cell extracted, `signoff sim signoff/sar8.toml convert` read 12 of the 17 code centres 1 LSB off at tt, in both directions, and codes up to 6 LSB off at slow, none flagged, where the schematics had read none. With the clock generator's schematic and the other three cells extracted it read none at tt and 2 LSB at slow, and with the comparator's schematic two at tt and 4 LSB at slow. Four attempts in copies of the extracted netlist changed the codes but did not mend them: kref derived again for the drawn comparator's input wiring (1.028), the 1.7 fF between VALID and SETTLE taken out of the extracted clock generator (still 6 LSB at slow), the settling delay's slow devices lengthened from 0.25 to 0.4 um (6 LSB at slow, 2 at tt), and two inverters after SETTLE so that CKC rises fast (3 LSB at slow, 2 at tt).
+
+Cause: the time step of the whole-converter benches, not the circuit. A copy of the slow convert deck of the clean-clone run at c9eb2bf that saved the comparator's inner nodes read code 248 as 246: bit 3 was decided 0 with +0.45 mV at the comparator's input, and bit 0 was decided 0 with +6.8 mV. In that cycle ngspice took steps of 190 to 220 ps from CKC's rise to the end of the decision, against a regeneration time constant of about 35 ps, and the outputs went from 1 mV apart to full swing in one step, the wrong way; with a step that long the latch's implicit equations have a solution on either side. The benches set `.options xtrtol=7` so that the XSPICE back end does not cut trtol to 1, and nothing else held the step short while the comparator decided. The same deck run to the end of that conversion with steps of at most 10 ps, with trtol 1, or with reltol 1e-4 decided every bit as the input asked (code 248), and the decision times of the coarse run were up to 100 ps longer. The schematics had read right codes with the same coarse steps, which showed nothing about the decisions.
+
+Fix: every whole-converter bench (convert, startup, the sine benches and nearthr) includes benches/stepguard.inc, a digital oscillator gated by CKC high and VALID low whose bridge sets a breakpoint every 50 ps, so that the step stays under about 20 ps while the comparator decides and nowhere else. With it the first conversion decided every bit as the 10 ps run did, with decision times within 25 ps, in 1.5 times the time of the coarse run. The convert deck of that clean-clone run, with the guard included and run by hand with ngspice, read 0, 0 and 1 LSB at tt, slow and fast, none flagged, in 13 to 15 minutes a corner.
 
 ## Sine bench stopped on the extracted comparator
 
-In the clean-clone run of .ci/run at commit c9eb2bf the sine and sine24 benches stopped at every corner before their transients, because the window deck of their noise estimate asked for v(x1.valid). The estimate finds the comparator's input stage by its role and takes every net that a device or capacitor of the stage touches as a bias net, and in the extracted comparator a wiring capacitance joins the stage to VALID, a port of the cell, which has no inner vector in ngspice. A copy of the project patched to read a port by the name of the node outside the cell got one step further and stopped at the estimate's own check at tt: the copy of the extracted input stage, split into fingers and dummies, was not saturated at the bias it was given. Not mended in this stop. The SNDR and power rows stand in signoff/pending.
+In the clean-clone run of .ci/run at commit c9eb2bf the sine and sine24 benches stopped at every corner before their transients, because the window deck of their noise estimate asked for v(x1.valid). The estimate finds the comparator's input stage by its role and takes every net that a device or capacitor of the stage touches as a bias net, and in the extracted comparator a wiring capacitance joins the stage to VALID, a port of the cell, which has no inner vector in ngspice. A copy of the project patched to read a port by the name of the node outside the cell got one step further and stopped at the estimate's own check at tt: the copy of the extracted input stage was reported not saturated. Extraction splits each input device into fingers and names either end first, and the check read vds of a finger whose source comes first, which is negative. Fix: the window deck reads a port by its node outside the cell, and the check reads the finger whose drain comes first, or else the size of vds. `signoff sim signoff/sar8.toml sine --corner tt` then gave 366 uV rms for the extracted comparator, with nine bias nets that wiring capacitance brings in (CKB, CKD, QB, RST, RSTL, SET, SETL, V0 and VALID), each held at its rail. A hand-written case in the extracted form (tests/cases/sine_comparator_extracted.spice) keeps both in the tests.
 
 ## Drawn comparator slower than its schematic
 
@@ -101,3 +105,7 @@ In the first drawing of the clock generator READY rose before DONE had lowered A
 ## Timer margin refused the drawn comparator
 
 On the drawn comparator the timer margin bench stopped twice. At slow its first time step failed on the branch of the 0 V VSS source, so VSS is now the ground node itself. At tt and fast the 0.2 mV inputs decided against their sign, because the drawn comparator's threshold sits about 280 uV off, and the fit refused them. The fit now takes the sign that each input was decided and places the threshold between the inputs decided each way (tests/test_timing.py).
+
+## Coupling run stepped before the conversion ended
+
+The sine24 bench stopped at slow before its record, because the run that measures the noise sources' coupling gain found DONE low when its sources stepped. The step came 3 ns before CLK rises, and at 24 MS/s and slow the drawn core's conversion of sample 1 takes 29.3 ns of the 31.25 ns window, so it ended 1.9 ns before CLK rises. The sources now step 1.2 ns before CLK rises and the top plates are read 0.5 ns later, since the 1 kohm and 1 fF of each source settle in picoseconds. The coupling run then gave 675.9 ppm at 24 MS/s and slow, and 818.2 ppm at 16 MS/s and tt, against 824.4 ppm read 2 ns after the step (`signoff sim signoff/sar8.toml sine --corner tt`, run N in the README).
