@@ -26,7 +26,7 @@ Every figure below comes from the transistor netlists at the corners of the spec
 | sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.1 dB | 47.9 dB | 48.8 dB | drawn core extracted | N |
 | power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 411 uW | | | drawn core extracted | N |
 | flagged fraction of the 64 sine conversions (no limit) | | 0 | 0 | 0 | drawn core extracted | N |
-| sndr_24msps (stretch) | 41 dB | not measured yet on the drawn core; run P of CI gives it | | | drawn core extracted | |
+| sndr_24msps (stretch) | 41 dB | not run on the drawn core in run N; `signoff run` prints it | | | drawn core extracted | |
 | timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 5.32 tau | 4.58 tau | 4.00 tau | comparator, timer, flag latch extracted | K |
 | timer_metastable_range: at the nominal timer | 1/16 LSB | 5.3e-07 LSB | 2.9e-08 LSB | 3.0e-05 LSB | comparator, timer, flag latch extracted | K |
 | offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV (K), 3.22 mV (L) | | | K: comparator extracted, with the CDAC's schematic as its load, which is why signoff's table marks the run as schematic; L: comparator schematic | K, L |
