@@ -181,8 +181,9 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
        and the sine noise is stepped only in the windows. A clean-clone run of .ci/run with
        the drawn core took 54 minutes, with the sine benches stopped early. The step guard
        of L16 and the sine benches running again on the drawn core make the converter's
-       runs longer: a sine run took 55 minutes at tt and 50 at fast in run N, so CI now runs
-       over the 60-minute aim. Splitting the sine record over two decks is the next step.
+       runs longer: a sine run took 57 minutes at tt and 66 at slow in run N, and the
+       clean-clone CI run P took 99 minutes on 8 cores, over the 60-minute aim and under
+       the 120-minute limit. Splitting the sine record over two decks is the next step.
      - .ci/run
    * - L6
      - The comparator uses about 0.9 pJ a decision against its 0.2 pJ budget.

@@ -19,27 +19,27 @@ Every figure below comes from the transistor netlists at the corners of the spec
 
 | Row | Limit | tt | slow | fast | Netlist | Run |
 |---|---|---|---|---|---|---|
-| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | N |
-| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | drawn core extracted | N |
-| startup: wrong codes after four starts | 0 | 0 | 0 | 0 | drawn core extracted | N |
+| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | P (N the same) |
+| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | drawn core extracted | P |
+| startup: wrong codes after four starts | 0 | 0 | 0 | 0 | drawn core extracted | P (N the same) |
 | near_threshold_bracket, near_threshold_flag, near_threshold_error | 1 uV, 0, 1 LSB | 0.89 uV, 0, 1 LSB, but a tighter repeat moved a decision (pending) | a tighter repeat moved a decision (pending) | not run | timer and flag latch extracted | M |
-| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.1 dB | 47.9 dB | 48.8 dB | drawn core extracted | N |
-| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 411 uW | | | drawn core extracted | N |
-| flagged fraction of the 64 sine conversions (no limit) | | 0 | 0 | 0 | drawn core extracted | N |
-| sndr_24msps (stretch) | 41 dB | not run on the drawn core in run N; `signoff run` prints it | | | drawn core extracted | |
-| timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 5.32 tau | 4.58 tau | 4.00 tau | comparator, timer, flag latch extracted | K |
-| timer_metastable_range: at the nominal timer | 1/16 LSB | 5.3e-07 LSB | 2.9e-08 LSB | 3.0e-05 LSB | comparator, timer, flag latch extracted | K |
-| offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV (K), 3.22 mV (L) | | | K: comparator extracted, with the CDAC's schematic as its load, which is why signoff's table marks the run as schematic; L: comparator schematic | K, L |
-| cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.045 LSB | | | schematic CDAC | K |
-| window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | clock generator, timer, flag latch extracted | K |
-| logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | Icarus | K |
+| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.1 dB | 47.8 dB | 48.5 dB | drawn core extracted | P |
+| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 411 uW | | | drawn core extracted | P |
+| flagged fraction of the 64 sine conversions, 16 and 24 MS/s (no limit) | | 0 | 0 | 0 | drawn core extracted | P |
+| sndr_24msps (stretch) | 41 dB | 48.8 dB | 47.8 dB | 49.9 dB | drawn core extracted | P |
+| timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 5.32 tau | 4.58 tau | 4.00 tau | comparator, timer, flag latch extracted | P (K the same) |
+| timer_metastable_range: at the nominal timer | 1/16 LSB | 5.3e-07 LSB | 2.9e-08 LSB | 3.0e-05 LSB | comparator, timer, flag latch extracted | P (K the same) |
+| offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV (K and P), 3.22 mV (L) | | | K and P: comparator extracted, with the CDAC's schematic as its load, which is why signoff's table marks the run as schematic; L: comparator schematic | K, L |
+| cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.045 LSB | | | schematic CDAC | P (K the same) |
+| window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | clock generator, timer, flag latch extracted | P |
+| logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | Icarus | P |
 
-The drawn cells, each signed off in its own configuration with DRC in the kit's KLayout deck and in Magic's full rules, an LVS match and its row (run K, and run N for the clock generator's row after its bench took the drawn comparator's reset times):
+The drawn cells, each signed off in its own configuration with DRC in the kit's KLayout deck and in Magic's full rules, an LVS match and its row (run P; runs K and N gave the same figures, apart from the clock generator's row in K, before its bench took the drawn comparator's reset times):
 
 | Cell | Row | Limit | tt | slow | fast | Area |
 |---|---|---|---|---|---|---|
 | sar_comparator | decision_1lsb: later of the +1 LSB and -1 LSB decisions | 1000 ps | 701 ps | 969 ps | 588 ps | 488 um2 |
-| sar_clkgen | last_cycle_margin: DONE to CLK rise with every decision as slow as the shortest timer | at least 0 | 27.1 ns (N) | 16.8 ns (N) | 31.4 ns (N) | 841 um2 |
+| sar_clkgen | last_cycle_margin: DONE to CLK rise with every decision as slow as the shortest timer | at least 0 | 27.1 ns (N, P) | 16.8 ns (N, P) | 31.4 ns (N, P) | 841 um2 |
 | sar_timer | delay_tsel10: CKC to TOUT at TSEL 10 | 780 to 3500 ps | 1145 ps | 1747 ps | 915 ps | 169 um2 |
 | sar_flaglatch | shortest_pulse: shortest overlap that sets F | 100 ps | 52.6 ps | 70.6 ps | 44.0 ps | 30 um2 |
 
@@ -47,9 +47,10 @@ Runs:
 - K: a clean-clone run of `.ci/run` at commit c9eb2bf with an empty HOME (`signoff run` of signoff/sar8.toml and of each drawn cell's configuration), 54 minutes on 8 cores. Every drawn cell's configuration passed. The converter's figures of function, startup and sine in that run came from benches without the step guard below, and are replaced by run N.
 - L: `signoff sim signoff/sar8.toml offset --corner tt --schematic`, the same 30 fixed-seed samples on the comparator's schematic.
 - M: `signoff sim signoff/sar8.toml nearthr --corner tt` and `--corner slow`, hand runs while the bench was still in signoff/sar8.toml, with the timer and flag latch extracted and the comparator and clock generator still schematics, and without the step guard. At tt all six finals converted within 1 LSB, flagged wherever the shortest timer runs, in brackets of 0.45 uV (mid-scale), 0.89 uV (quarter-scale) and 0.55 uV (flag 7 edge), but the quarter-scale final above its threshold decided the other way at tolerances 100 times tighter; at slow the mid-scale final below its threshold did. The bench now runs outside CI with `make nearthr`, and signoff/pending says why its rows are open.
-- N: runs with the step guard at commit aa98c1c: `signoff sim signoff/sar8.toml BENCH --corner C -j 1` for startup and sine at each corner, and the convert deck of run K with the step guard included, run by hand with ngspice at each corner; one core a run, five to nine runs at a time on 8 cores; and `signoff run signoff/sar_clkgen.toml` after benches/clkgen_cell.sp took the reset times of the drawn comparator (570, 902 and 437 ps from CKC falling to VALID falling, against 534, 816 and 424 ps for its schematic), which passed.
+- P: a clean-clone run of `.ci/run` at commit a15d7f3 with an empty HOME, 99 minutes on 8 cores (635 CPU minutes), exit 0: signoff/sar8.toml ended SIGNOFF OPEN with only the rows of signoff/pending open, and the four drawn cells' configurations SIGNOFF PASS. The commit after it changes only the README, doc/corners.md, doc/failures.md and doc/design_review.rst.
+- N: runs with the step guard at commit aa98c1c: `signoff sim signoff/sar8.toml BENCH --corner C -j 1` for startup and sine at each corner, and the convert deck of run K with the step guard included, run by hand with ngspice at each corner; one core a run, five to nine runs at a time on 8 cores; and `signoff run signoff/sar_clkgen.toml` with the bench of commit 6acdde3, where benches/clkgen_cell.sp took the reset times of the drawn comparator (570, 902 and 437 ps from CKC falling to VALID falling, against 534, 816 and 424 ps for its schematic), which passed.
 
-Every whole-converter bench now holds ngspice's time step under about 20 ps while the comparator decides (benches/stepguard.inc). Without it ngspice stepped up to 200 ps through the comparator's regeneration, and the latch resolved either way: in run K the drawn core read code centres up to 6 LSB off at slow and 8 wrong codes after the starts, where it reads none now. The design failures note ("Code errors with the drawn core") gives the trace. The power figure leaves out the back end, which runs as logic through d_cosim and draws no current in ngspice; its share is to come from the flow's power report, which is not built yet. The drawn core draws 411 uW at tt against 336 uW on the schematics before the drawing. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending with the near-threshold rows. The crossed corners, which you run with `make corners` outside CI, are in doc/corners.md.
+Every whole-converter bench now holds ngspice's time step under about 20 ps while the comparator decides (benches/stepguard.inc). Without it ngspice stepped up to 200 ps through the comparator's regeneration, and the latch resolved either way: in run K the drawn core read code centres up to 6 LSB off at slow and 8 wrong codes after the starts, where it reads 0, 0 and 1 LSB at tt, slow and fast and no wrong code now (runs N and P). At fast and 16 MS/s, SNDR read 48.8 dB in run N and 48.5 dB in run P: the coupling run of P read the noise sources' gain 0.5 ns after their step instead of 2 ns, which changed the gain by 0.7% (1.0072e-3 against 1.0002e-3), scaled the injected noise by as much and moved a few decisions. The design failures note ("Code errors with the drawn core") gives the trace. The power figure leaves out the back end, which runs as logic through d_cosim and draws no current in ngspice; its share is to come from the flow's power report, which is not built yet. The drawn core draws 411 uW at tt against 336 uW on the schematics before the drawing. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending with the near-threshold rows. The crossed corners, which you run with `make corners` outside CI, are in doc/corners.md.
 
 A row in signoff/pending is not met or not built; `signoff run` prints every row with its figure.
 

@@ -41,7 +41,7 @@ These runs are c1 to c5 of `scripts/corners.sh` for convert, timer_margin and cl
 
 They took 13 to 20 CPU minutes a convert run, 7 to 9 a timer_margin run and 8 to 10 a closewin run.
 
-**Case 1, timer_margin, not measured.** The bench stopped with "the threshold fit ran onto a decided input, at -180 uV". At ss, 1.62 V and 125 C the drawn comparator's threshold after a negative decision lies just above -0.2 mV: the -0.2 mV input was decided negative in 1286 ps, against 1066 ps for +0.2 mV and 1066 ps for -0.5 mV, so it sat within a few microvolts of the threshold, and the fit keeps its threshold 5% of the gap (20 uV) away from any decided input. The comparator decided all ten inputs by their sign. Not mended: the bench's inputs are fixed, and a case whose threshold lands next to one of them needs either more inputs or a fit that may come that close. This case stays listed here.
+**Case 1, timer_margin, not measured.** The bench stopped with "the threshold fit ran onto a decided input, at -180 uV". At ss, 1.62 V and 125 C the drawn comparator's threshold after a negative decision lies just above -0.2 mV: the -0.2 mV input was decided negative in 1286 ps, against 1066 ps for +0.2 mV and 1066 ps for -0.5 mV, so it sat within a few microvolts of the threshold, and the fit keeps its threshold 5% of the gap (20 uV) away from any decided input. The comparator decided all ten inputs by their sign. Not mended: the bench's inputs are fixed, and a case whose threshold lands next to one of them needs either more inputs or a fit that may come that close. A least-squares fit by hand of the same ten decisions, with the threshold stepped from -199 to -180 uV, fitted best at -198 uV with tau 43 ps and the 1 uV decision at 1315 ps, against 1117 ps for the shortest timer and 778 ps for the 64 LSB decision in the same run: margins of 4.6 and 7.9 tau before the mismatch allowance, which that fit does not take off. This case stays listed here.
 
 ## Results of the converter's blocks, before the drawing
 
