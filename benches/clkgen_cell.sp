@@ -33,7 +33,8 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w={wn} nf=1 ad={0.29*wn} as={0.
 * come from a hand probe of the drawn comparator, extracted, at the three corners: a 0.4 V
 * (64 LSB) input through 100 ohm onto 1.2 pF a side, CKC through 50 ohm with 50 ps edges and
 * 30 fF on VALID, timed from CKC falling to VALID falling in its second cycle. VALID fell
-* 570 ps, 902 ps and 437 ps after CKC. The supply names the corner, and the times are rounded up.
+* 569.7 ps, 902.0 ps and 437.0 ps after CKC. The supply names the corner; the decision times
+* are rounded up, the reset times to the picosecond.
 .param tdecide={vdd < 1.7 ? 1067p : (vdd > 1.9 ? 597p : 737p)}
 .param treset={vdd < 1.7 ? 902p : (vdd > 1.9 ? 437p : 570p)}
 

@@ -4,7 +4,7 @@
 .param amplitude={0.8*10**(-1/20)} fin={cycles*fs/count}
 .param tstop={20n+(count+2)*period+8n}
 
-.save v(vdd) v(refp_src) v(refm_src) v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+.save v(guard_v) v(vdd) v(refp_src) v(refm_src) v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
 + i(vdd) i(vrefp) i(vrefm) i(vrefn)
 .tran 0.5n {tstop}
 
@@ -40,8 +40,21 @@ if t_begin gt 0
   end
 end
 
+* the step guard must have run: at least 100 of its ticks, else no waves
+let guard_ticks = -1
+meas tran guard_ticks when v(guard_v)=0.5 rise=100
+* linearize starts a new plot, so the result is kept as a variable
+set guard_ok = 0
+if guard_ticks gt 0
+  set guard_ok = 1
+end
+
 linearize v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
 set wr_singlescale
 set wr_vecnames
-wrdata sine_waves.txt v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+if $guard_ok = 1
+  wrdata sine_waves.txt v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+else
+  echo "sine: the step guard ticked fewer than 100 times, so no waves are written"
+end
 .endc

@@ -52,15 +52,27 @@ covr ovr 0 10f
 vnoisep noise_p 0 0
 vnoisen noise_n 0 0
 {forced}
-.save v(clk) v(rst_n) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+.save v(guard_v) v(clk) v(rst_n) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
 .tran 0.5n {stop} uic
 .control
 set num_threads=1
 run
+* the step guard must have run: at least 50 of its ticks, else no waves
+let guard_ticks = -1
+meas tran guard_ticks when v(guard_v)=0.5 rise=50
+* linearize starts a new plot, so the result is kept as a variable
+set guard_ok = 0
+if guard_ticks gt 0
+  set guard_ok = 1
+end
 linearize v(clk) v(rst_n) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
 set wr_singlescale
 set wr_vecnames
-wrdata {waves} v(clk) v(rst_n) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+if $guard_ok = 1
+  wrdata {waves} v(clk) v(rst_n) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+else
+  echo "startup: the step guard ticked fewer than 50 times, so no waves are written"
+end
 .endc
 .end
 """

@@ -123,7 +123,7 @@ kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/cha
 
 The whole-converter and block benches of signoff/sar8.toml give the wall minutes of their single-threaded runs in run K, where the sign-off ran the three corners side by side on 8 cores, or in run N, five to nine runs at a time; a run of mismatch samples gives the range of its samples. The cell benches give the CPU minutes of their runs of `make corners` (doc/corners.md).
 
-Every whole-converter bench includes benches/stepguard.inc. While CKC is high and VALID low, a gated digital oscillator there sets a breakpoint every 50 ps, so that ngspice's step stays under about 20 ps while the comparator regenerates and nowhere else; it touches no node of the circuit.
+Every whole-converter bench includes benches/stepguard.inc. While CKC is high and VALID low, a gated digital oscillator there sets a breakpoint every 50 ps, so that ngspice's step stays under about 20 ps while the comparator regenerates and nowhere else; it touches no node of the circuit. The convert, startup and sine record decks write no waves, and so fail, unless the guard ticked at least 100 times (50 in a start-up deck).
 
 The sine benches add the comparator's noise as seeded sources coupled onto the top plates through 1 fF each (benches/topplate.inc, which every whole-converter bench carries), because ngspice devices are silent in transient. Its size is an estimate from .noise of the comparator's input stage, taken from the comparator netlist as signed off and biased as in its integration phase, at the bench's own corner. ngspice has no periodic noise analysis, so the figure is an estimate and the bench prints it.
 

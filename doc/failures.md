@@ -88,7 +88,7 @@ With every drawn cell extracted, `signoff sim signoff/sar8.toml convert` read 12
 
 Cause: the time step of the whole-converter benches, not the circuit. A copy of the slow convert deck of the clean-clone run at c9eb2bf that saved the comparator's inner nodes read code 248 as 246: bit 3 was decided 0 with +0.45 mV at the comparator's input, and bit 0 was decided 0 with +6.8 mV. In that cycle ngspice took steps of 190 to 220 ps from CKC's rise to the end of the decision, against a regeneration time constant of about 35 ps, and the outputs went from 1 mV apart to full swing in one step, the wrong way; with a step that long the latch's implicit equations have a solution on either side. The benches set `.options xtrtol=7` so that the XSPICE back end does not cut trtol to 1, and nothing else held the step short while the comparator decided. The same deck run to the end of that conversion with steps of at most 10 ps, with trtol 1, or with reltol 1e-4 decided every bit as the input asked (code 248), and the decision times of the coarse run were up to 100 ps longer. The schematics had read right codes with the same coarse steps, which showed nothing about the decisions.
 
-Fix: every whole-converter bench (convert, startup, the sine benches and nearthr) includes benches/stepguard.inc, a digital oscillator gated by CKC high and VALID low whose bridge sets a breakpoint every 50 ps, so that the step stays under about 20 ps while the comparator decides and nowhere else. With it the first conversion decided every bit as the 10 ps run did, with decision times within 30 ps, in 1.5 times the time of the coarse run. The convert deck of that clean-clone run, with the guard included and run by hand with ngspice, read 0, 0 and 1 LSB at tt, slow and fast, none flagged, in 13 to 15 minutes a corner.
+Fix: every whole-converter bench (convert, startup, the sine benches and nearthr) includes benches/stepguard.inc, a digital oscillator gated by CKC high and VALID low whose bridge sets a breakpoint every 50 ps, so that the step stays under about 20 ps while the comparator decides and nowhere else. The convert, startup and sine record decks write no waves, so their measurement fails, unless the guard ticked at least 100 times (50 in a start-up deck) in the run. With it the first conversion decided every bit as the 10 ps run did, with decision times within 30 ps, in 1.5 times the time of the coarse run. The convert deck of that clean-clone run, with the guard included and run by hand with ngspice, read 0, 0 and 1 LSB at tt, slow and fast, none flagged, in 13 to 15 minutes a corner.
 
 ## Sine bench stopped on the extracted comparator
 
