@@ -11,6 +11,10 @@
 * benches/stepguard.inc bounds the steps while the comparator decides.
 .options xtrtol=7 klu
 
+* Device bypass and a 2 ns step limit while idle left every decision as a 5 ps reference
+* run had it (benches/char/levers.py).
+.options bypass=1
+
 * supplies and references
 vdd vdd 0 {vdd}
 vrefp refp_src 0 {0.8*kref}
@@ -74,7 +78,7 @@ vnoisep noise_p 0 0
 vnoisen noise_n 0 0
 
 .save v(guard_v) v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
-.tran 0.5n 1215n
+.tran 0.5n 1215n 0 2n
 
 .control
 set num_threads=1

@@ -109,3 +109,9 @@ On the drawn comparator the timer margin bench stopped twice. At slow its first 
 ## Coupling run stepped before the conversion ended
 
 The sine24 bench stopped at slow before its record, because the run that measures the noise sources' coupling gain found DONE low when its sources stepped. The step came 3 ns before CLK rises, and at 24 MS/s and slow the drawn core's conversion of sample 1 takes 29.3 ns of the 31.25 ns window, so it ended 1.9 ns before CLK rises. The sources now step 1.2 ns before CLK rises and the top plates are read 0.5 ns later, since the 1 kohm and 1 fF of each source settle in picoseconds. The coupling run then gave 675.9 ppm at 24 MS/s and slow, and 818.2 ppm at 16 MS/s and tt, against 824.4 ppm read 2 ns after the step (`signoff sim signoff/sar8.toml sine --corner tt`, run N in the README).
+
+## Step guard longer than it claimed
+
+The step guard was said to hold ngspice's step under about 20 ps while the comparator decides. Runs of the convert deck cut to six conversions, compared with a run whose every step is at most 5 ps (benches/char/levers.py on the deck of `signoff sim signoff/sar8.toml convert`, at fast and slow, schematics and extracted cells as signed off), showed steps of 51 ps in the first 50 ps of every decision, before the oscillator's first toggle, and of 25 to 27 ps after it: 1.7 tau and 0.9 tau at fast (tau 29.6 ps from the timer margin bench at fast), where a step above 0.7 tau lets trapezoidal integration over-amplify the regenerating latch. Attempts, each against the same reference: toggles every 100 ps flipped three raw bits at fast and were dropped; a breakpoint at each CKC edge cut the first step to the toggle spacing; with it, toggles every 50 ps left 26.7 ps (0.90 tau at fast, 0.65 tau at slow), every 35 ps 18.6 ps (0.63 and 0.45 tau) and every 25 ps 13.3 ps (0.45 and 0.31 tau). The guard now toggles every 35 ps with the CKC edge breakpoint, at 15% (fast) and 22% (slow) more time points than the 50 ps guard with the same breakpoint.
+
+Not mended: VALID times still differ from the 5 ps reference by up to 0.7 tau at slow and 0.9 tau at fast as run (2 tau for a decision whose effective input lies within the simulator's resolution of the comparator's threshold), with any guard from 25 to 50 ps and without the speed levers as well, against the 0.1 tau the acceptance of a lever asks. The guard starts at the CKC edge, and the step that holds that edge stays 100 ps long at fast and 210 ps at slow, so the comparator's clock itself is coarse. The next step is a breakpoint ahead of the edge, for example from the clock generator's CKCB. Every raw bit and flag of the six conversions was equal to the reference's in every run but one: at fast the last decision of code 248 went each way, and two reference runs at 5 ps that differ only in the CKC edge breakpoint decided it each way too, so it sits within the simulator's resolution.
