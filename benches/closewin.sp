@@ -132,11 +132,18 @@ cswitch_bm2 bm2 vss 2f
 cswitch_bp1 bp1 vss 2f
 cswitch_bm1 bm1 vss 2f
 
+* The stand-in comparator does not regenerate, so no decision needs a short step, and the last
+* check reads the loop 20 ns after the second CLK fall, at 98 ns.
+.options klu bypass=1
+
 .control
 set num_threads=1
-save clk ckc valid tout rstl done dp s7 s6 s5 s4 s3 s2 s1 s0
-+ bp7 bm7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 f7 f6 f5 f4 f3 f2 f1
-tran 5p 125n
+save clk ckc valid tout rstl done dp s7 s6 s5 s4 s3 s2 s1 s0 bp7 bm7 f7 f6 f5 f4 f3 f2 f1
+tran 5p 100n 0 20p
+
+* time steps and time of the run
+rusage tranpoints accept rejected trantime
+
 let half = v(clk)[0] / 2
 let high = v(clk)[0] * 0.9
 let low = v(clk)[0] * 0.1

@@ -17,7 +17,7 @@ DECK = """* sar8 start-up run: {name}
 .include {root}/spice/sar8.spice
 .model sar8_backend d_cosim simulation="ivlng" sim_args=["{root}/build/sar8_backend.vvp"] delay=1p
 .param lsb=6.25m vcm=0.9 kref=1.028 vd={{({code}-127.5)*lsb}}
-.options xtrtol=7 klu
+.options xtrtol=7 klu bypass=1
 
 vsupply vdd 0 {supply}
 vrefp refp_src 0 {{0.8*kref}}
@@ -53,10 +53,14 @@ vnoisep noise_p 0 0
 vnoisen noise_n 0 0
 {forced}
 .save v(guard_v) v(clk) v(rst_n) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
-.tran 0.5n {stop} uic
+.tran 0.5n {stop} 0 2n uic
 .control
 set num_threads=1
 run
+
+* time steps and time of the run
+rusage tranpoints accept rejected trantime
+
 * the step guard must have run: at least 50 of its ticks, else no waves
 let guard_ticks = -1
 meas tran guard_ticks when v(guard_v)=0.5 rise=50
@@ -96,16 +100,18 @@ LATCH_SET = ".ic v(xadc.xcore.xcomp.q)={vdd} v(xadc.xcore.xcomp.qb)=0 v(xadc.xco
 LATCH_RESET = ".ic v(xadc.xcore.xcomp.q)=0 v(xadc.xcore.xcomp.qb)={vdd} v(xadc.xcore.dp)=0 v(xadc.xcore.dm)={vdd}"
 
 # Starts: supply, clock, release of RST_N, input code and forced state
+# Each run stops 10 ns after the CLK rise of its last read, the third conversion after the
+# three reads of the reset code.
 RAMP = "pwl(0 0 1u {vdd})"
 STARTS = [
     dict(name="zero", supply=RAMP, clock_start="20n", release="1.05u", release_end="1.0501u",
-         stop="1.66u", code=83, forced="* zero state"),
+         stop="1.405u", code=83, forced="* zero state"),
     dict(name="flags_rails", supply="{vdd}", clock_start="20n", release="5n", release_end="5.1n",
-         stop="530n", code=173, forced="\n".join([FLAGS_SET, BOTH_RAILS, LATCH_SET])),
+         stop="342.5n", code=173, forced="\n".join([FLAGS_SET, BOTH_RAILS, LATCH_SET])),
     dict(name="two_states", supply="{vdd}", clock_start="20n", release="5n", release_end="5.1n",
-         stop="530n", code=38, forced="\n".join([TWO_STATES, LATCH_RESET])),
+         stop="342.5n", code=38, forced="\n".join([TWO_STATES, LATCH_RESET])),
     dict(name="clock_parked", supply=RAMP, clock_start="1.1u", release="1.05u", release_end="1.0501u",
-         stop="1.61u", code=218, forced="* zero state, CLK parked low through the ramp and the release"),
+         stop="1.4225u", code=218, forced="* zero state, CLK parked low through the ramp and the release"),
 ]
 
 

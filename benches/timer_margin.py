@@ -22,6 +22,14 @@ SAMPLES = 12
 TIGHT = "reltol=1e-5 vntol=1e-10 abstol=1e-15"
 SEED = 11
 
+# Steps and stop times
+# The second CKC pulse rises at 4 ns. At slow the timer at TSEL 11 fires 2.65 ns later and the
+# shortest timer 1.07 ns later, so each deck stops with at least 0.85 ns to spare. The nominal
+# deck keeps its 2 ps step, since a 4 ps step moved the metastability range by 1.3% at tt.
+# The mismatch deck reads only the spread of its samples, which a 5 ps step moved by 0.05%.
+NOMINAL_TRAN = "2p 7.5n"
+MISMATCH_TRAN = "5p 6.5n"
+
 HEAD = """* sar8 timer margin
 .include {header}
 .include {netlist}
@@ -77,13 +85,17 @@ MISMATCH = """
 
 TAIL = """
 vcm cm 0 0.9
-.options {options}
+.options {options} bypass=1 klu
 .save {saved}
-.tran 2p 9n
+.tran {tran}
 
 .control
 set num_threads=1
 run
+
+* time steps and time of the run
+rusage tranpoints accept rejected trantime
+
 set wr_singlescale
 set wr_vecnames
 wrdata timer_margin.txt {saved}
@@ -92,7 +104,7 @@ wrdata timer_margin.txt {saved}
 """
 
 
-def compose(header, netlist, inputs, settings, mismatch=False, options=TIGHT):
+def compose(header, netlist, inputs, settings, mismatch=False, options=TIGHT, tran=NOMINAL_TRAN):
     """Return a deck of comparators at the given inputs and timers at the given settings."""
     parts = [HEAD.format(header=header, netlist=netlist)]
     if mismatch:
@@ -109,7 +121,7 @@ def compose(header, netlist, inputs, settings, mismatch=False, options=TIGHT):
             parts.extend(FLAG.format(index=index, bit=bit) for bit in range(1, 8))
     saved = " ".join([f"v(ckc{k}) v(valid{k}) v(dp{k})" for k in range(len(inputs))]
                      + [f"v(tck{k}) v(tout{k})" for k in range(len(settings))])
-    parts.append(TAIL.format(saved=saved, options=options))
+    parts.append(TAIL.format(saved=saved, options=options, tran=tran))
     return "".join(parts)
 
 
@@ -174,7 +186,7 @@ def main():
         print(f"timer_margin: {SAMPLES} mismatch samples of the shortest timer and a 64 LSB decision")
         spread_folder = os.path.join(folder, "mismatch")
         run_deck(spread_folder, "mismatch", compose(header, netlist, (LARGE_INPUT,) * SAMPLES, ("00",) * SAMPLES,
-                                                    mismatch=True, options="reltol=1e-3"))
+                                                    mismatch=True, options="reltol=1e-3", tran=MISMATCH_TRAN))
         figures = measure(os.path.join(folder, "timer_margin.txt"),
                           os.path.join(spread_folder, "timer_margin.txt"), vdd)
     except MeasurementError as error:

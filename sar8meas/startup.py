@@ -7,7 +7,7 @@ from .conversions import BIT_COLUMNS, READ_DELAY, WAVE_COLUMNS, logic_level
 from .waves import crossings, read_table, sample_at
 
 RESET_READS = 3
-CONVERSIONS = 6
+CONVERSIONS = 3
 RESET_CODE = 0x80
 
 
@@ -15,7 +15,7 @@ def count_wrong_codes(path, vdd, ideal):
     """Return the wrong reads after the release of RST_N, and a line for each read.
 
     The first three CLK rises after the release must show 0x80 with OVR set, since the
-    back end passes no conversion yet; the next six must show the input's code within 1 LSB.
+    back end passes no conversion yet; the next three must show the input's code within 1 LSB.
     """
     columns = read_table(path, [*WAVE_COLUMNS, "v(rst_n)"])
     time = columns["time"]

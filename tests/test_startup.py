@@ -17,7 +17,7 @@ RELEASE = 70e-9
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def startup_waves(path, reads, rises=9):
+def startup_waves(path, reads, rises=6):
     """Write a table in which DOUT shows reads[n] after the n-th CLK rise past the release."""
     time = np.arange(0, FIRST_RISE + rises * PERIOD, 0.2e-9)
     phase = (time - FIRST_RISE) % PERIOD
@@ -39,14 +39,14 @@ def startup_waves(path, reads, rises=9):
             handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
 
-GOOD = [(0x80, 1)] * 3 + [(144, 0)] * 6
+GOOD = [(0x80, 1)] * 3 + [(144, 0)] * 3
 
 
 def test_clean_start(tmp_path):
     startup_waves(tmp_path / "w.txt", GOOD)
     wrong, lines = count_wrong_codes(str(tmp_path / "w.txt"), VDD, 144)
     assert wrong == 0
-    assert len(lines) == 9
+    assert len(lines) == 6
 
 
 def test_one_lsb_is_not_wrong(tmp_path):
@@ -55,7 +55,7 @@ def test_one_lsb_is_not_wrong(tmp_path):
     assert count_wrong_codes(str(tmp_path / "w.txt"), VDD, 144)[0] == 0
 
 
-@pytest.mark.parametrize("position", [1, 7])
+@pytest.mark.parametrize("position", [1, 5])
 def test_wrong_reads_counted_wherever_they_are(tmp_path, position):
     reads = list(GOOD)
     reads[position] = (0xFF, 0) if position < 3 else (146, 0)
@@ -67,16 +67,24 @@ def test_wrong_reads_counted_wherever_they_are(tmp_path, position):
 @pytest.mark.parametrize(
     "changes, wrong",
     [
-        ({0: (0x80, 0), 8: (142, 0)}, 2),
+        ({0: (0x80, 0), 5: (142, 0)}, 2),
         ({2: (144, 0), 3: (0x80, 1)}, 2),
-        ({3: (146, 0), 8: (142, 0)}, 2),
-        ({3: (142, 0), 8: (146, 0)}, 2),
+        ({3: (146, 0), 5: (142, 0)}, 2),
+        ({3: (142, 0), 5: (146, 0)}, 2),
     ],
 )
 def test_wrong_reads_in_either_order(tmp_path, changes, wrong):
     reads = [changes.get(index, read) for index, read in enumerate(GOOD)]
     startup_waves(tmp_path / "w.txt", reads)
     assert count_wrong_codes(str(tmp_path / "w.txt"), VDD, 144)[0] == wrong
+
+
+def test_reads_stop_after_three_conversions(tmp_path):
+    reads = GOOD + [(146, 0), (0xFF, 0)]
+    startup_waves(tmp_path / "w.txt", reads, rises=8)
+    wrong, lines = count_wrong_codes(str(tmp_path / "w.txt"), VDD, 144)
+    assert wrong == 0
+    assert len(lines) == 6
 
 
 def test_reset_code_without_ovr_is_wrong(tmp_path):
