@@ -1,5 +1,5 @@
 * sar8 sine body: the converter with its sources and loads
-* The deck that includes this sets fs, amplitude, fin and offset, and drives noise_p and
+* The deck that includes this sets fs, amplitude, fin, phase and offset, and drives noise_p and
 * noise_n through benches/topplate.inc. The clock below is the one that the noise steps of
 * sar8meas/injection.py keep clear of: first rise at 20 ns, 100 ps edges, 25% high.
 
@@ -15,6 +15,9 @@
 * part; the back end samples only at CLK edges, so the default of 7 is kept, and
 * benches/stepguard.inc bounds the steps while the comparator decides.
 .options xtrtol=7 klu
+
+* speed: bypass of devices whose terminals barely moved
+.options bypass=1
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -34,8 +37,8 @@ vtsel1 tsel1 0 {vdd}
 vtsel0 tsel0 0 0
 
 * input, a sine about a differential offset
-vinp vsp 0 sin({vcm+offset/2} {amplitude/2} {fin})
-vinn vsn 0 sin({vcm-offset/2} {-amplitude/2} {fin})
+vinp vsp 0 sin({vcm+offset/2} {amplitude/2} {fin} 0 0 {phase})
+vinn vsn 0 sin({vcm-offset/2} {-amplitude/2} {fin} 0 0 {phase})
 rinp vsp vinp 100
 rinn vsn vinn 100
 

@@ -5,7 +5,7 @@
 * over the change of the sources' difference is the coupling gain. The conversion of sample 1
 * lasts from its CLK fall to the rise of DONE.
 * At 24 MS/s and slow the drawn core's conversion ends 1.9 ns before CLK rises.
-.param amplitude={0.8*10**(-1/20)} fin={31*fs/64} offset=0
+.param amplitude={0.8*10**(-1/20)} fin={31*fs/64} offset=0 phase=0
 .param t_step={20n+2*period-1.2n} coupling_step=0.5
 .csparam t_step={t_step}
 .csparam coupling_step={coupling_step}
@@ -15,7 +15,7 @@ vnoisep noise_p 0 pwl(0 0 {t_step} 0 {t_step+50p} {coupling_step})
 vnoisen noise_n 0 pwl(0 0 {t_step} 0 {t_step+50p} {-coupling_step})
 
 .save v(vdd) v(clk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(xadc.xcore.done)
-.tran 0.5n {t_step+2.5n}
+.tran 0.5n {t_step+2.5n} 0 2n
 
 .control
 set num_threads=1

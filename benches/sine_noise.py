@@ -10,7 +10,8 @@ from deckrun import run_deck  # noqa: E402
 from sar8meas import MeasurementError  # noqa: E402
 from sar8meas.comparator_noise import (  # noqa: E402
     copy_lines, describe, integration_phase, read_figures, read_stage, threshold_current, window_vector)
-from sar8meas.injection import conversion_windows, noise_points, pwl_lines, source_rms  # noqa: E402
+from sar8meas.chunks import b_source_lines  # noqa: E402
+from sar8meas.injection import conversion_windows, noise_points, source_rms  # noqa: E402
 from sar8meas.waves import read_table  # noqa: E402
 
 # The estimate and what it leaves out
@@ -195,17 +196,29 @@ def coupling_gain(folder, header, netlist, rate):
     return gain, conversion
 
 
+def source_points(rate, windows, noise_rms, gain, span, seed):
+    """Return the rms of each source and the points of both, stepping in the first span of each window."""
+    rms = source_rms(noise_rms, gain)
+    return rms, noise_points(conversion_windows(rate, windows), rms, seed, span)
+
+
+def write_points(path, points):
+    """Write both noise sources as B sources with a pwl of time, which set no breakpoints."""
+    # Held flat from 1 us after the last point
+    hold = max(side[-1, 0] for side in points) + 1e-6
+    with open(path, "w") as handle:
+        handle.write("* sar8 comparator noise sources, seeded\n")
+        handle.write(b_source_lines("bnoisep", "noise_p", points[0], hold) + "\n")
+        handle.write(b_source_lines("bnoisen", "noise_n", points[1], hold) + "\n")
+
+
 def write_sources(path, rate, windows, noise_rms, gain, span, seed):
     """Write both seeded noise sources, stepping in the first span of each conversion window.
 
     Return the rms of each source and their points.
     """
-    rms = source_rms(noise_rms, gain)
-    points = noise_points(conversion_windows(rate, windows), rms, seed, span)
-    with open(path, "w") as handle:
-        handle.write("* sar8 comparator noise sources, seeded\n")
-        handle.write(pwl_lines("vnoisep", "noise_p", points[0]) + "\n")
-        handle.write(pwl_lines("vnoisen", "noise_n", points[1]) + "\n")
+    rms, points = source_points(rate, windows, noise_rms, gain, span, seed)
+    write_points(path, points)
     return rms, points
 
 

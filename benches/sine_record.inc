@@ -1,12 +1,17 @@
-* sar8 sine record: 64 coherent conversions of a -1 dBFS sine near Nyquist
-* The deck sets fs and includes the body and the noise sources.
+* sar8 sine record: coherent conversions of a -1 dBFS sine near Nyquist, whole or in chunks
+* The deck sets fs, windows (the conversion windows it runs), phase (the input's phase at time
+* 0, in degrees) and power_from and power_to (the CLK rises, counted from 1, that bound the
+* periods whose power it measures), and includes the body and the noise sources. A chunk's
+* time 0 lies a whole number of periods into the record, so its clock is the record's.
 .param cycles=31 count=64 offset=0
 .param amplitude={0.8*10**(-1/20)} fin={cycles*fs/count}
-.param tstop={20n+(count+2)*period+8n}
+.param tstop={20n+windows*period+8n}
+.csparam power_from={power_from}
+.csparam power_to={power_to}
 
 .save v(guard_v) v(vdd) v(refp_src) v(refm_src) v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
-+ i(vdd) i(vrefp) i(vrefm) i(vrefn)
-.tran 0.5n {tstop}
++ i(vdd) i(vrefp) i(vrefm) i(vrefn) v(xadc.xcore.topp) v(xadc.xcore.topn) v(xadc.xcore.ckc)
+.tran 0.5n {tstop} 0 2n
 
 .control
 set num_threads=1
@@ -20,12 +25,12 @@ let refm_avg = -1
 run
 
 * time steps and time of the run
-rusage tranpoints accept rejected trantime
+rusage tranpoints accept rejected trantime time
 
-* power over the 64 conversion periods, references included
+* power over the judged conversion periods, references included
 let vhalf = v(vdd)[0] / 2
-meas tran t_begin when v(clk)=$&vhalf rise=2
-meas tran t_end when v(clk)=$&vhalf rise=66
+meas tran t_begin when v(clk)=$&vhalf rise=$&power_from
+meas tran t_end when v(clk)=$&vhalf rise=$&power_to
 if t_begin gt 0
   if t_end gt t_begin
     meas tran supply_avg avg i(vdd) from=$&t_begin to=$&t_end
@@ -43,16 +48,15 @@ end
 * the step guard must have run: at least 100 of its ticks, else no waves
 let guard_ticks = -1
 meas tran guard_ticks when v(guard_v)=0.5 rise=100
-* linearize starts a new plot, so the result is kept as a variable
-set guard_ok = 0
-if guard_ticks gt 0
-  set guard_ok = 1
-end
 
-linearize v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+* waves at every time point, so that each CLK fall is found where the pulse puts it
+* A table on a fixed grid would read the fall up to a quarter of its spacing off, and the input
+* there several LSB off at 24 MS/s.
 set wr_singlescale
 set wr_vecnames
-if $guard_ok = 1
+let topdiff = v(xadc.xcore.topp) - v(xadc.xcore.topn)
+if guard_ticks gt 0
+  wrdata sine_tops.txt v(clk) v(xadc.xcore.ckc) topdiff
   wrdata sine_waves.txt v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
 else
   echo "sine: the step guard ticked fewer than 100 times, so no waves are written"

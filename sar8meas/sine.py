@@ -5,8 +5,10 @@ import io
 import os
 import sys
 
+import numpy as np
+
 from . import MeasurementError
-from .conversions import WAVE_COLUMNS, read_conversions, report
+from .conversions import WAVE_COLUMNS, ideal_code, read_conversions, report
 from .spectrum import plot_spectrum, sndr_db
 from .waves import bench_path, read_table
 
@@ -22,6 +24,14 @@ def measure(path, vdd, first, count, cycles, plot=None):
         plot_spectrum(result["code"], plot, f"sar8 sine, {count} conversions, SNDR {sndr:.1f} dB")
         lines.append(f"spectrum written to {plot}")
     return result, sndr, lines
+
+
+def ideal_sndr_db(vdiff, cycles):
+    """Return the SNDR of an ideal 8-bit quantizer of the sampled inputs, through the same routine."""
+    vdiff = np.asarray(vdiff, dtype=float)
+    if not np.all(np.isfinite(vdiff)):
+        raise MeasurementError("a sampled input is not finite")
+    return sndr_db(ideal_code(vdiff), cycles)
 
 
 def main(argv=None):
@@ -44,6 +54,7 @@ def main(argv=None):
     for line in lines:
         print(line)
     print(f"sndr_db = {sndr:.2f}")
+    print(f"sndr_ideal_db = {ideal_sndr_db(result['vdiff'], args.cycles):.2f}")
     print(f"flagged_fraction = {result['ovr'].mean():.4f}")
     return 0
 

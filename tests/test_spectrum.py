@@ -106,3 +106,20 @@ def test_sine_measure_of_missing_table_fails(tmp_path):
 
     with pytest.raises(MeasurementError):
         measure(str(tmp_path / "none.txt"), 1.8, 1, 64, 31)
+
+
+def test_sine_command_prints_the_ideal_sndr(tmp_path, capsys):
+    from sar8meas.sine import main
+
+    path = tmp_path / "sine_waves.txt"
+    write_sine_waves(path, lambda codes: codes | 4)
+    assert main([str(path), "--first", "1", "--count", "64", "--cycles", "31", "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["sndr_db"]) < 35.0
+    assert 45.0 < float(printed["sndr_ideal_db"]) < 52.0
+
+
+def test_sine_command_of_missing_table_fails(tmp_path):
+    from sar8meas.sine import main
+
+    assert main([str(tmp_path / "none.txt"), "--first", "1", "--count", "64", "--vdd", "1.8"]) == 1
