@@ -274,3 +274,58 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
        attempts on the circuit (kref, the VALID to SETTLE coupling, a longer settling
        delay, a buffer after SETTLE) are in the design failures note.
      - convert, startup, sine
+
+Review of the drawn core and of the changed plan
+------------------------------------------------
+
+The converter with its drawn cells extracted was read as netlists, decks and layout scripts,
+and the changed plan was reviewed after it. The rows below are those that the sign-off's
+speed touches. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 40 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D4
+     - The sign-off took about 640 core-minutes and 103 minutes of CI against the
+       120-minute limit before the near-threshold bench, the model, the rare-event bench,
+       the logic bench and the flow were in it.
+     - the next landing that adds a bench can't land
+     - A budget for each bench in core-minutes, the speed levers that a short-step
+       reference accepts, the 64-point records split into chunks that run side by side, and
+       cuts of what no row needs (three conversions after each start, a narrower offset
+       bisection on the same grid, a shorter CDAC sequence, shorter window-closing and
+       timer-margin runs). The drawn cells' configurations run beside the converter's.
+     - the wall time that .ci/run prints; the README's CPU column against the budget
+   * - P1
+     - A budget of 440 core-minutes was below what the measured benches and levers give,
+       about 720 to 810 with the near-threshold bench back.
+     - the landing that brings the near-threshold bench back would reach CI's limit
+     - A budget per bench from its measured CPU, 625 core-minutes in all; a lean bit latch
+       and driver chain is the next lever.
+     - the README's CPU column against the budget
+   * - P2
+     - A lever accepted on unchanged decisions alone could move the timer race unseen: a
+       step of 0.9 tau over-amplifies a regenerating latch by 7% a step.
+     - a lever could move a timer margin unseen
+     - Each lever is run at fast and slow against a reference with every step under 5 ps:
+       VALID times, raw bits and flags, and the largest step while CKC is high and VALID
+       low. The guard's steps reached 0.9 tau at fast and now toggle every 35 ps with a
+       breakpoint at each CKC edge (0.63 tau). VALID times still move by up to 0.9 tau, with
+       or without the levers, because the step that holds the CKC edge stays 100 to 210 ps
+       long; this is open.
+     - benches/char/levers.py, run by hand (its runs in the README); the design failures
+       note "Step guard longer than it claimed"
+   * - P4
+     - A chunked record that failed unless the overlapping conversion read the same code in
+       both chunks would fail on a correct netlist one sign-off in five to two, since the
+       charge error at the sine decks' tolerances can turn a decision next to a threshold.
+     - a flaky gate that misses the slip it guards
+     - The overlap's held top-plate voltage before cycle 7 is compared within 1/16 LSB, and
+       its codes only where every residue exceeds that bound.
+     - sine, sine24 (the overlap check); tests of the chunk arithmetic
