@@ -17,6 +17,11 @@ def run_deck(folder, name, text, defines=()):
     A non-zero exit or an error line in the log fails the run.
     """
     os.makedirs(folder, exist_ok=True)
+
+    # ngspice lowercases the netlist, the back end's quoted path too, so that path is given
+    # relative to the run folder, which lies below the project's build folder
+    backend = os.path.join(ROOT, "build", "sar8_backend.vvp")
+    text = text.replace(backend, os.path.relpath(backend, folder))
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
