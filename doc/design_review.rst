@@ -327,5 +327,8 @@ speed touches. No limit was eased.
        charge error at the sine decks' tolerances can turn a decision next to a threshold.
      - a flaky gate that misses the slip it guards
      - The overlap's held top-plate voltage before cycle 7 is compared within 1/16 LSB, and
-       its codes only where every residue exceeds that bound.
-     - sine, sine24 (the overlap check); tests of the chunk arithmetic
+       its codes only where every residue exceeds that bound. Open: the residues are read at
+       the CKC rises, and in development runs a bit 0 still turned with residues above 1 mV,
+       on the slowest decision of its record, so a rule on the decision time is the next
+       step. The overlap lines print each cycle's CKC high time for it.
+     - sine, sine24 (the overlap check); tests/test_chunks.py

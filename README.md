@@ -19,22 +19,23 @@ Every figure below comes from the transistor netlists at the corners of the spec
 
 | Row | Limit | tt | slow | fast | Netlist | Run |
 |---|---|---|---|---|---|---|
-| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | P (N the same) |
-| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | drawn core extracted | P |
-| startup: wrong codes after four starts | 0 | 0 | 0 | 0 | drawn core extracted | P (N the same) |
+| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | R (P the same) |
+| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | drawn core extracted | R |
+| startup: wrong codes after four starts | 0 | 0 | 0 | 0 | drawn core extracted | R (P the same) |
 | near_threshold_bracket, near_threshold_flag, near_threshold_error | 1 uV, 0, 1 LSB | 0.89 uV, 0, 1 LSB, but a tighter repeat moved a decision (pending) | a tighter repeat moved a decision (pending) | not run | timer and flag latch extracted | M |
-| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.1 dB | 47.8 dB | 48.5 dB | drawn core extracted | P |
-| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 411 uW | | | drawn core extracted | P |
-| flagged fraction of the 64 sine conversions, 16 and 24 MS/s (no limit) | | 0 | 0 | 0 | drawn core extracted | P |
-| sndr_24msps (stretch) | 41 dB | 48.8 dB | 47.8 dB | 49.9 dB | drawn core extracted | P |
-| timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 5.32 tau | 4.58 tau | 4.00 tau | comparator, timer, flag latch extracted | P (K the same) |
-| timer_metastable_range: at the nominal timer | 1/16 LSB | 5.3e-07 LSB | 2.9e-08 LSB | 3.0e-05 LSB | comparator, timer, flag latch extracted | P (K the same) |
-| offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV (K and P), 3.22 mV (L) | | | K and P: comparator extracted, with the CDAC's schematic as its load, which is why signoff's table marks the run as schematic; L: comparator schematic | K, L |
-| cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.045 LSB | | | schematic CDAC | P (K the same) |
-| window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | clock generator, timer, flag latch extracted | P |
-| logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | Icarus | P |
+| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.09 dB | 47.92 dB | 48.37 dB | drawn core extracted | R |
+| SNDR of an ideal 8-bit quantizer on the same 64 sample instants and amplitude (no limit) | | 48.47 dB at 16 MS/s, 48.54 dB at 24 MS/s | the same | the same | none, arithmetic on the sampled inputs | R |
+| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 411.1 uW | 322.0 uW (no limit) | 645.3 uW (no limit) | drawn core extracted | R |
+| flagged fraction of the 64 sine conversions, 16 and 24 MS/s (no limit) | | 0 | 0 | 0 | drawn core extracted | R |
+| sndr_24msps (stretch) | 41 dB | 48.52 dB | 47.63 dB | 49.59 dB | drawn core extracted | R |
+| timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 5.32 tau | 4.58 tau | 4.00 tau | comparator, timer, flag latch extracted | R (P the same) |
+| timer_metastable_range: at the nominal timer | 1/16 LSB | 5.3e-07 LSB | 2.9e-08 LSB | 3.0e-05 LSB | comparator, timer, flag latch extracted | R (P the same) |
+| offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV (R, K and P), 3.22 mV (L) | | | R, K and P: comparator extracted, with the CDAC's schematic as its load, which is why signoff's table marks the run as schematic; L: comparator schematic, with the bisection of before run R, on the same 19.5 uV grid | R, L |
+| cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.040 LSB (0.045 in P) | | | schematic CDAC | R |
+| window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | clock generator, timer, flag latch extracted | R |
+| logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | Icarus | R |
 
-The drawn cells, each signed off in its own configuration with DRC in the kit's KLayout deck and in Magic's full rules, an LVS match and its row (run P; runs K and N gave the same figures, apart from the clock generator's row in K, before its bench took the drawn comparator's reset times):
+The drawn cells, each signed off in its own configuration with DRC in the kit's KLayout deck and in Magic's full rules, an LVS match and its row (run R; runs K, N and P gave the same figures, apart from the clock generator's row in K, before its bench took the drawn comparator's reset times):
 
 | Cell | Row | Limit | tt | slow | fast | Area |
 |---|---|---|---|---|---|---|
@@ -48,9 +49,12 @@ Runs:
 - L: `signoff sim signoff/sar8.toml offset --corner tt --schematic`, the same 30 fixed-seed samples on the comparator's schematic.
 - M: `signoff sim signoff/sar8.toml nearthr --corner tt` and `--corner slow`, hand runs while the bench was still in signoff/sar8.toml, with the timer and flag latch extracted and the comparator and clock generator still schematics, and without the step guard. At tt all six finals converted within 1 LSB, flagged wherever the shortest timer runs, in brackets of 0.45 uV (mid-scale), 0.89 uV (quarter-scale) and 0.55 uV (flag 7 edge), but the quarter-scale final above its threshold decided the other way at tolerances 100 times tighter; at slow the mid-scale final below its threshold did. The bench now runs outside CI with `make nearthr`, and signoff/pending says why its rows are open.
 - P: a clean-clone run of `.ci/run` at commit a15d7f3 with an empty HOME, 99 minutes on 8 cores (635 CPU minutes), exit 0: signoff/sar8.toml ended SIGNOFF OPEN with only the rows of signoff/pending open, and the four drawn cells' configurations SIGNOFF PASS. The commit after it changes only the README, doc/corners.md, doc/failures.md and doc/design_review.rst.
+- R: a clean-clone run of `.ci/run` at commit 52738ac with an empty HOME, 40 minutes on 8 cores and 305 core-minutes of ngspice, exit 0: signoff/sar8.toml ended SIGNOFF OPEN with only the rows of signoff/pending open, and the four drawn cells' configurations SIGNOFF PASS. The clone had no copy of the locked limits beside it, so its lock check was not applicable; `signoff lock` in the project passed. The commits after it change only documents.
+- S: `python3 benches/char/levers.py` by hand at fast and slow on the convert deck that `signoff sim signoff/sar8.toml convert` writes, cut to six conversions, each variant on one core beside the reference with every step under 5 ps. The design failures note "Step guard longer than it claimed" gives its figures.
+- T: development runs of `signoff sim signoff/sar8.toml sine --corner C` and of `python3 benches/sine.py` with `--chunks 1` in a signoff environment, at tt and slow with the step guard of run R: the chunked and the single 64-point records gave the same 64 codes and SNDR at both corners (51.09 and 47.92 dB), in 22.5 against 22.0 core-minutes at tt.
 - N: runs with the step guard at commit aa98c1c: `signoff sim signoff/sar8.toml BENCH --corner C -j 1` for startup and sine at each corner, and the convert deck of run K with the step guard included, run by hand with ngspice at each corner; one core a run, five to nine runs at a time on 8 cores; and `signoff run signoff/sar_clkgen.toml` with the bench of commit 6acdde3, where benches/clkgen_cell.sp took the reset times of the drawn comparator (570, 902 and 437 ps from CKC falling to VALID falling, against 534, 816 and 424 ps for its schematic), which passed.
 
-Every whole-converter bench now holds ngspice's time step under about 20 ps while the comparator decides (benches/stepguard.inc). Without it ngspice stepped up to 200 ps through the comparator's regeneration, and the latch resolved either way: in run K the drawn core read code centres up to 6 LSB off at slow and 8 wrong codes after the starts, where it reads 0, 0 and 1 LSB at tt, slow and fast and no wrong code now (runs N and P). At fast and 16 MS/s, SNDR read 48.8 dB in run N and 48.5 dB in run P: the coupling run of P read the noise sources' gain 0.5 ns after their step instead of 2 ns, which changed the gain by 0.7% (1.0072e-3 against 1.0002e-3), scaled the injected noise by as much and moved a few decisions. The design failures note ("Code errors with the drawn core") gives the trace. The power figure leaves out the back end, which runs as logic through d_cosim and draws no current in ngspice; its share is to come from the flow's power report, which is not built yet. The drawn core draws 411 uW at tt against 336 uW on the schematics before the drawing. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending with the near-threshold rows. The crossed corners, which you run with `make corners` outside CI, are in doc/corners.md.
+Every whole-converter bench now holds ngspice's time step under about 19 ps while the comparator decides (benches/stepguard.inc, run S). Without it ngspice stepped up to 200 ps through the comparator's regeneration, and the latch resolved either way: in run K the drawn core read code centres up to 6 LSB off at slow and 8 wrong codes after the starts, where it reads 0, 0 and 1 LSB at tt, slow and fast and no wrong code now (runs N and P). At fast and 16 MS/s, SNDR read 48.8 dB in run N and 48.5 dB in run P: the coupling run of P read the noise sources' gain 0.5 ns after their step instead of 2 ns, which changed the gain by 0.7% (1.0072e-3 against 1.0002e-3), scaled the injected noise by as much and moved a few decisions. The design failures note ("Code errors with the drawn core") gives the trace. The power figure leaves out the back end, which runs as logic through d_cosim and draws no current in ngspice; its share is to come from the flow's power report, which is not built yet. The drawn core draws 411 uW at tt against 336 uW on the schematics before the drawing. The sine SNDR at tt sits above the textbook 48.9 dB of an ideal quantizer at -1 dBFS, because a 64-point record of one phase is not noise-like: the ideal quantizer gives 48.47 dB on the same sample instants, and 47.9 to 51.3 dB over the phase. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending with the near-threshold rows. The crossed corners, which you run with `make corners` outside CI, are in doc/corners.md.
 
 A row in signoff/pending is not met or not built; `signoff run` prints every row with its figure.
 
@@ -58,7 +62,7 @@ A row in signoff/pending is not met or not built; `signoff run` prints every row
 
 You need the tools that the workplace image carries (xschem, ngspice 45 with Icarus Verilog's libvvp for d_cosim, Icarus Verilog, Yosys, Magic, netgen, KLayout and signoff) and the SKY130 kit under `$PDK_ROOT`. The set-up script installs the rest (make, rsync and the Python packages of requirements.txt).
 
-Run the main job, the sine bench's own script at typical with its SNDR and a spectrum plot in doc/sine_tt_spectrum.png. It judges no row, stops on any failed simulation, and takes about 35 minutes on one core:
+Run the main job, the sine bench's own script at typical with its SNDR and a spectrum plot in doc/sine_tt_spectrum.png. It judges no row, stops on any failed simulation, and takes about 7 minutes on 8 cores, since it runs the record as four chunks side by side (the bench itself took 6.0 minutes of wall time in a run by hand on a shared machine, and the build about one more):
 
     bash scripts/setup.sh && make main
 
@@ -104,28 +108,48 @@ kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/cha
 
 ## Benches
 
-| Bench | File | What it runs | Minutes of one core, tt and slowest corner (run K, or N where it names N) |
+| Bench | File | What it runs | Core-minutes at tt and at the slowest corner (run R) |
 |---|---|---|---|
-| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 13.2 at tt, 15.3 at slow (N) |
-| startup | benches/startup.py | Four runs of six conversions after RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N | 35 at tt, 30 at slow (N, four decks, two at a time) |
-| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows; SNDR, power and flagged fraction | 57 at tt, 66 at slow (N) |
-| sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | stopped after its noise estimate in run K; 33.0 at tt and 37.2 at slow on the schematics before the drawing |
-| timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln|v - threshold|, with the threshold between the inputs decided each way, gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | 10.3 at tt, 10.6 at slow |
-| offset | benches/offset.sp | Comparator with both CDAC sides as its load, an 11-step bisection of the input offset; 30 mismatch samples at tt | 1.4 to 3.4 a sample |
-| cdac | benches/cdac.sp | Both CDAC sides, the charge of each group switched in turn, DNL from the weights; 30 mismatch samples at tt | 1.1 to 1.7 a sample |
-| closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 11.9 at tt, 12.2 at slow |
+| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 7.8 at tt, 10.3 at slow |
+| startup | benches/startup.py | Four runs of three conversions after three reset reads once RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N; two decks at a time | 11.2 at tt, 12.6 at slow |
+| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows, run as four chunks side by side; SNDR, the ideal quantizer's SNDR, power and flagged fraction | 34.6 at tt, 41.7 at slow |
+| sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | 34.5 at tt, 40.5 at slow |
+| timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln|v - threshold|, with the threshold between the inputs decided each way, gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | 2.5 at tt, 2.3 at slow |
+| offset | benches/offset.sp | Comparator with both CDAC sides as its load, ten halvings of a 20 mV range onto a 19.5 uV grid, with the range moved by its width when the threshold lies beyond it; 30 mismatch samples at tt | 11.3 for the 30 samples |
+| cdac | benches/cdac.sp | Both CDAC sides, each group switched from VREFP to VREFN in turn, the charge summed over the time points, DNL from the weights; 30 mismatch samples at tt | 1.3 for the 30 samples |
+| closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 1.2 at tt, 1.2 at slow |
 | reset | tb/sar8_backend_reset_tb.sv | Icarus reset test of the back end: power-up in reset, release with CLK parked, reset while running, release next to an edge; DOUT and OVR are watched for X or Z at every change from the first assertion of reset | seconds |
-| comparator_cell | benches/comparator_cell.sp (signoff/sar_comparator.toml) | The drawn comparator alone deciding +-1 LSB and +-1 mV, each after a large decision of the other sign | about 0.6 |
-| clkgen_cell | benches/clkgen_cell.sp (signoff/sar_clkgen.toml) | The drawn clock generator at 16 MS/s with a stand-in comparator as slow as the shortest timer allows: eight CKC pulses, DONE before CLK rises, no CKC after DONE | 3.0 to 3.8 |
-| timer_cell | benches/timer_cell.sp (signoff/sar_timer.toml) | The drawn timer at its four TSEL settings after the shortest precharge, loaded by seven flag latches | about 0.2 |
-| flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | about 0.7 |
-| nearthr | benches/nearthr.py (benches/longer/sar8_nearthr.toml, outside CI) | TSEL 00: searches onto the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6 and by the decision time's distance to the threshold; TSEL 10: onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | 140 at tt (run M) |
+| comparator_cell | benches/comparator_cell.sp (signoff/sar_comparator.toml) | The drawn comparator alone deciding +-1 LSB and +-1 mV, each after a large decision of the other sign | 0.4 at tt, 0.4 at slow |
+| clkgen_cell | benches/clkgen_cell.sp (signoff/sar_clkgen.toml) | The drawn clock generator at 16 MS/s with a stand-in comparator as slow as the shortest timer allows: eight CKC pulses, DONE before CLK rises, no CKC after DONE | 1.9 at tt, 1.6 at slow |
+| timer_cell | benches/timer_cell.sp (signoff/sar_timer.toml) | The drawn timer at its four TSEL settings after the shortest precharge, loaded by seven flag latches | 0.1 at tt, 0.1 at slow |
+| flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | 0.5 at tt, 0.4 at slow |
+| nearthr | benches/nearthr.py (benches/longer/sar8_nearthr.toml, outside CI) | TSEL 00: searches onto the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6 and by the decision time's distance to the threshold; TSEL 10: onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | 140 at tt (run M, wall minutes) |
 
-The whole-converter and block benches of signoff/sar8.toml give the wall minutes of their single-threaded runs in run K, where the sign-off ran the three corners side by side on 8 cores, or in run N, five to nine runs at a time; a run of mismatch samples gives the range of its samples. The cell benches give the CPU minutes of their runs of `make corners` (doc/corners.md).
+The CPU column comes from scripts/cpu_watch.py, which .ci/run starts beside the sign-off: it reads the CPU time of every ngspice process from /proc and adds up the runs of each bench at each corner, and .ci/run prints the table. In run R up to 26 ngspice runs shared the 8 cores, and the same decks took about a quarter less CPU on a machine with free cores (22.5 core-minutes for sine at tt in run T). No single ngspice run took more than 10.3 core-minutes (convert and the sine chunks at slow).
 
-Every whole-converter bench includes benches/stepguard.inc. While CKC is high and VALID low, a gated digital oscillator there sets a breakpoint every 50 ps, so that ngspice's step stays under about 20 ps while the comparator regenerates and nowhere else; it touches no node of the circuit. The convert, startup and sine record decks write no waves, and so fail, unless the guard ticked at least 100 times (50 in a start-up deck).
+The plan's CI budget against run R, in core-minutes over tt, slow and fast:
 
-The sine benches add the comparator's noise as seeded sources coupled onto the top plates through 1 fF each (benches/topplate.inc, which every whole-converter bench carries), because ngspice devices are silent in transient. Its size is an estimate from .noise of the comparator's input stage, taken from the comparator netlist as signed off and biased as in its integration phase, at the bench's own corner. ngspice has no periodic noise analysis, so the figure is an estimate and the bench prints it.
+| Bench | Budget | Run R |
+|---|---|---|
+| sine, chunks included | 95 | 107.8, over (82 in development runs with free cores) |
+| sine24 | 65 | 105.7, over |
+| convert, TSEL 10 | 30 | 25.2 |
+| startup | 35 | 34.4 |
+| timer_margin | 25 | 7.1 |
+| closewin | 25 | 3.5 |
+| offset, 30 samples | 45 | 11.3 |
+| cdac, 30 samples | 30 | 1.3 |
+| drawn cells' configurations | 15 | 7.8 |
+| planted faults | 20 | under 1 |
+| Total of today's benches | 385 | 305.0 |
+
+The two sine benches stay over their budgets; the design failures note "Sine records over their CPU budget" gives the attempts and the next step.
+
+Every whole-converter bench includes benches/stepguard.inc. While CKC is high and VALID low, a gated digital oscillator there sets a breakpoint every 35 ps, and another breakpoint falls at each CKC edge, so that ngspice's step stays under about 19 ps (0.63 tau at fast) while the comparator decides; it touches no node of the circuit. It is armed by the first CLK rise after RST_N is released. The convert, startup and sine record decks write no waves, and so fail, unless the guard ticked at least 100 times (50 in a start-up deck). The whole-converter decks also take `.options bypass=1` and a 2 ns step limit; against a reference with every step under 5 ps (run S) they left every raw bit and flag of six conversions at fast and slow as the guard alone did, but VALID times move by up to 0.9 tau from the reference with or without them, against the 0.1 tau that accepting a lever asks, because the step that holds the CKC edge stays 100 to 210 ps long. This is open, and the design failures note says what was tried.
+
+The sine benches add the comparator's noise as seeded sources coupled onto the top plates through 1 fF each (benches/topplate.inc, which every whole-converter bench carries), because ngspice devices are silent in transient. Its size is an estimate from .noise of the comparator's input stage, taken from the comparator netlist as signed off and biased as in its integration phase, at the bench's own corner. ngspice has no periodic noise analysis, so the figure is an estimate and the bench prints it. The sources are B sources with a pwl of time, which set no breakpoints.
+
+Each 64-point record runs as four chunks side by side, each with its own warm-up conversion and with the sample instants and noise draws of the one long record (the clock, the input's phase and the noise points shifted by whole periods). One conversion overlaps the next chunk. The bench fails unless both chunks hold the same top-plate voltage for it before its first decision within 1/16 LSB, and compares its codes only where every residue at the CKC rises exceeds that bound, since the charge error at these tolerances can turn a decision next to a threshold. In run R the held voltages agreed within 113 uV.
 
 The characterisation decks in benches/char are run by hand with the kit's model header. They are not part of the sign-off.
 
@@ -136,8 +160,9 @@ The characterisation decks in benches/char are run by hand with the kit's model 
 | cells | xschem schematics and symbols of the leaf cells |
 | spice | the hand-written top level |
 | rtl, sim, tb | the back end, its d_cosim wrapper and its reset test |
-| benches | the sign-off benches, the characterisation decks (char), the crossed-corner configurations (crossed) and the near-threshold configuration outside CI (longer) |
-| sar8meas | measurement code (conversions, SNDR, DNL, start-up, near-threshold figures) |
+| benches | the sign-off benches, the characterisation decks and the speed levers' comparison (char), the crossed-corner configurations (crossed) and the near-threshold configuration outside CI (longer) |
+| scripts | the set-up, the crossed corners and the CPU watch of the sign-off |
+| sar8meas | measurement code (conversions, SNDR, the sine chunks and their overlap, DNL, start-up, near-threshold figures, decisions and time steps) |
 | layout | the Magic script of each drawn cell and the script of its picture |
 | tests | its tests, with test inputs in tests/cases and planted faults in tests/faults |
 | signoff | the configurations (sar8 and each drawn cell), the locked limits and the pending list |

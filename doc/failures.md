@@ -112,6 +112,18 @@ The sine24 bench stopped at slow before its record, because the run that measure
 
 ## Step guard longer than it claimed
 
-The step guard was said to hold ngspice's step under about 20 ps while the comparator decides. Runs of the convert deck cut to six conversions, compared with a run whose every step is at most 5 ps (benches/char/levers.py on the deck of `signoff sim signoff/sar8.toml convert`, at fast and slow, schematics and extracted cells as signed off), showed steps of 51 ps in the first 50 ps of every decision, before the oscillator's first toggle, and of 25 to 27 ps after it: 1.7 tau and 0.9 tau at fast (tau 29.6 ps from the timer margin bench at fast), where a step above 0.7 tau lets trapezoidal integration over-amplify the regenerating latch. Attempts, each against the same reference: toggles every 100 ps flipped three raw bits at fast and were dropped; a breakpoint at each CKC edge cut the first step to the toggle spacing; with it, toggles every 50 ps left 26.7 ps (0.90 tau at fast, 0.65 tau at slow), every 35 ps 18.6 ps (0.63 and 0.45 tau) and every 25 ps 13.3 ps (0.45 and 0.31 tau). The guard now toggles every 35 ps with the CKC edge breakpoint, at 15% (fast) and 22% (slow) more time points than the 50 ps guard with the same breakpoint.
+The step guard was said to hold ngspice's step under about 20 ps while the comparator decides. Runs of the convert deck cut to six conversions, compared with a run whose every step is at most 5 ps (benches/char/levers.py on the deck of `signoff sim signoff/sar8.toml convert`, at fast and slow, schematics and extracted cells as signed off), showed steps of 51 ps in the first 50 ps of every decision, before the oscillator's first toggle, and of 25 to 27 ps after it: 1.7 tau and 0.9 tau at fast (tau 29.6 ps from the timer margin bench at fast), where a step above 0.7 tau lets trapezoidal integration over-amplify the regenerating latch. Attempts, each against the same reference: toggles every 100 ps flipped three raw bits at fast and were dropped; a breakpoint at each CKC edge cut the first step to the toggle spacing; with it, toggles every 50 ps left 26.7 ps (0.90 tau at fast, 0.65 tau at slow), every 35 ps 18.6 ps (0.63 and 0.45 tau) and every 25 ps 13.3 ps (0.45 and 0.31 tau). The guard now toggles every 35 ps with the CKC edge breakpoint, at 15% (fast) and 22% (slow) more time points than the 50 ps guard with the same breakpoint. It is armed at the first CLK rise after RST_N is released, because before that it ticked through the slow decisions of a supply ramp that no read depends on (6,512 of the 15,967 time points of the zero start at tt).
 
 Not mended: VALID times still differ from the 5 ps reference by up to 0.7 tau at slow and 0.9 tau at fast as run (2 tau for a decision whose effective input lies within the simulator's resolution of the comparator's threshold), with any guard from 25 to 50 ps and without the speed levers as well, against the 0.1 tau the acceptance of a lever asks. The guard starts at the CKC edge, and the step that holds that edge stays 100 ps long at fast and 210 ps at slow, so the comparator's clock itself is coarse. The next step is a breakpoint ahead of the edge, for example from the clock generator's CKCB. Every raw bit and flag of the six conversions was equal to the reference's in every run but one: at fast the last decision of code 248 went each way, and two reference runs at 5 ps that differ only in the CKC edge breakpoint decided it each way too, so it sits within the simulator's resolution.
+
+## Back end lost in a folder with capitals
+
+A clean-clone sign-off in a folder whose name had a capital letter hung at every whole-converter run that a command bench writes (sine, sine24 and startup): ngspice lowercases the netlist, the quoted path of the compiled back end in the d_cosim model too, so Icarus found no file and the run waited until its time-out. The folders of earlier runs were all lowercase. The deck runner now gives that path relative to the run folder, which lies below the project's build folder; a deck run in a folder with capitals then read the back end's output.
+
+## Sample instants read from a fixed grid
+
+The sine benches read each CLK fall from a table linearized onto a 0.5 ns grid, so a sample instant could be read up to 0.25 ns off, and with it the sampled input: at 24 MS/s the ideal quantizer's SNDR on those inputs read 39.3 dB against 48.5 dB at the exact instants. The codes and the SNDR of the converter did not depend on it. The record decks now write their waves at every time point.
+
+## Sine records over their CPU budget
+
+In the clean-clone sign-off (run R in the README) the 16 MS/s sine bench took 107.8 core-minutes for its three corners against the plan's 95, and the 24 MS/s bench 105.7 against 65. With free cores the same chunked decks took about a quarter less (16 MS/s: 22.5, 33.1 and about 26.5 core-minutes at tt, slow and fast, 82 in all; 24 MS/s: 25.8, 34.9 and 21.8, 82.5 in all, in development runs by hand). Attempts: device bypass and a 2 ns step limit; the noise through B sources, which set no breakpoints; the record in four chunks with the sample instants and noise draws of the long record, which took the 16 MS/s bench from about 175 core-minutes to 82 with free cores and cost about 2% over the single record. The step guard's 35 ps toggles, which the time step needs at fast, added 15 to 22% to it. In a chunk about two thirds of the time points lie inside the comparator's decisions, 16% between them while the CDAC settles, and 11% in the warm-up and the read-out window. Three chunks instead of four and a record that stops after its last read would each save about 5%. The next step is the device count: the bit latches and their switch drivers hold half of the converter's MOS.
