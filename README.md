@@ -62,7 +62,7 @@ A row in signoff/pending is not met or not built; `signoff run` prints every row
 
 You need the tools that the workplace image carries (xschem, ngspice 45 with Icarus Verilog's libvvp for d_cosim, Icarus Verilog, Yosys, Magic, netgen, KLayout and signoff) and the SKY130 kit under `$PDK_ROOT`. The set-up script installs the rest (make, rsync and the Python packages of requirements.txt).
 
-Run the main job, the sine bench's own script at typical with its SNDR and a spectrum plot in doc/sine_tt_spectrum.png. It judges no row, stops on any failed simulation, and takes about 7 minutes on 8 cores, since it runs the record as four chunks side by side (the bench itself took 6.0 minutes of wall time in a run by hand on a shared machine, and the build about one more):
+Run the main job, the sine bench's own script at typical with its SNDR and a spectrum plot in doc/sine_tt_spectrum.png. It judges no row, stops on any failed simulation, and takes about 6 minutes on 8 cores, since it runs the record as four chunks side by side (375 s for both commands on a fresh clone with an empty HOME at commit 10260a3, SNDR 51.82 dB on the schematics):
 
     bash scripts/setup.sh && make main
 
