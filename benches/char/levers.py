@@ -22,6 +22,8 @@ from sar8meas.waves import read_table  # noqa: E402
 # First CLK rise at 20 ns, six periods of 62.5 ns, and the capture after them
 STOP = "400n"
 
+# Guard ticks: "before" and "levers" keep the 50 ps guard of the first runs, so that the
+# levers are judged on their own
 VARIANTS = {
     "reference": dict(tmax="5p", options="", tick=None),
     "before": dict(tmax="0.5n", options="", tick="50p"),
