@@ -8,6 +8,11 @@ from .waves import crossings
 
 # Input magnitudes of the regeneration fit, each decided both ways, in volts
 FIT_MAGNITUDES = (2e-4, 5e-4, 1.25e-3, 3.16e-3)
+
+# Nearest that the fitted threshold may come to a decided input, as a share of their gap
+# An input a few microvolts from the threshold is decided late but still by the law, so only
+# the log's pole is kept out. At ss, 1.62 V and 125 C the threshold lies 2 uV from -200 uV.
+THRESHOLD_CLEARANCE = 1e-3
 SMALL_INPUT = 1e-6
 LARGE_INPUT = 64 * LSB
 
@@ -50,7 +55,7 @@ def fit_regeneration(inputs, times, positive=None):
     picoseconds = times * 1e12
     microvolts = inputs * 1e6
     gap = (above - below) * 1e6
-    low, high = below * 1e6 + 0.05 * gap, above * 1e6 - 0.05 * gap
+    low, high = below * 1e6 + THRESHOLD_CLEARANCE * gap, above * 1e6 - THRESHOLD_CLEARANCE * gap
     centre = 0.5 * (low + high)
 
     def residuals(params):
@@ -64,7 +69,7 @@ def fit_regeneration(inputs, times, positive=None):
     # A latch regenerates with a tau of picoseconds; a fit at under 1 ps found no slowing down
     if not fit.success or tau < 1.0:
         raise MeasurementError("decisions do not slow down as the input falls")
-    if min(offset - low, high - offset) < 1e-3 * gap:
+    if min(offset - low, high - offset) < 1e-2 * THRESHOLD_CLEARANCE * gap:
         raise MeasurementError(f"the threshold fit ran onto a decided input, at {offset:g} uV")
 
     # Back to seconds and volts

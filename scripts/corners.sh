@@ -3,7 +3,8 @@
 
 # Usage
 # Runs each block's shortest bench once at the five crossed corners that the locked corners
-# leave out, three runs at a time with one core each, and prints one line of figures per run.
+# leave out, three runs at a time with one core each (CORNERS_PARALLEL sets the count), and
+# prints one line of figures per run.
 #
 #   scripts/corners.sh [OUT [RUN ...]]   run every run, or the named ones, into OUT (build/corners)
 #   scripts/corners.sh --report OUT      print the lines of the runs already in OUT
@@ -11,7 +12,7 @@
 # Nothing here judges a figure. Read each against its row in the sign-off configurations.
 set -uo pipefail
 
-PARALLEL=3
+PARALLEL=${CORNERS_PARALLEL:-3}
 report_only=0
 if [ "${1:-}" = "--report" ]; then
   report_only=1
@@ -39,9 +40,17 @@ clock_crossed=benches/crossed/sar_clkgen_crossed.toml
 
 # Runs, cheap benches first
 # Each line holds the run's name, its configuration, its bench and the rest of its options.
-# Run c0_offset draws the same five offset samples at the typical corner, as the reference for
-# the crossed ones.
+# The bootstrap deck is in no configuration of the sign-off, so it runs at the locked corners too.
+# Offset and CDAC draw the 30 samples of their rows, the ones drawn at tt in the sign-off.
 RUNS=(
+  "tt_bootstrap $crossed bootstrap --corner tt"
+  "slow_bootstrap $crossed bootstrap --corner slow"
+  "fast_bootstrap $crossed bootstrap --corner fast"
+  "c1_bootstrap $crossed bootstrap $slow_hot"
+  "c2_bootstrap $crossed bootstrap $fast_cold"
+  "c3_bootstrap $crossed bootstrap $fast_low"
+  "c4_bootstrap $crossed bootstrap --corner fast_rc_high"
+  "c5_bootstrap $crossed bootstrap --corner slow_rc_low"
   "c1_flaglatch $flag flaglatch $slow_hot"
   "c2_flaglatch $flag flaglatch $fast_cold"
   "c3_flaglatch $flag flaglatch $fast_low"
@@ -62,17 +71,16 @@ RUNS=(
   "c3_clkgen_cell $clock clkgen_cell $fast_low"
   "c4_clkgen_cell $clock_crossed clkgen_cell --corner fast_rc_high"
   "c5_clkgen_cell $clock_crossed clkgen_cell --corner slow_rc_low"
-  "c1_cdac $sar8 cdac $slow_hot --samples 3"
-  "c2_cdac $sar8 cdac $fast_cold --samples 3"
-  "c3_cdac $sar8 cdac $fast_low --samples 3"
-  "c4_cdac $crossed cdac --corner fast_rc_high --samples 3"
-  "c5_cdac $crossed cdac --corner slow_rc_low --samples 3"
-  "c0_offset $sar8 offset --corner tt --samples 5"
-  "c1_offset $sar8 offset $slow_hot --samples 5"
-  "c2_offset $sar8 offset $fast_cold --samples 5"
-  "c3_offset $sar8 offset $fast_low --samples 5"
-  "c4_offset $crossed offset --corner fast_rc_high --samples 5"
-  "c5_offset $crossed offset --corner slow_rc_low --samples 5"
+  "c1_cdac $sar8 cdac $slow_hot --samples 30"
+  "c2_cdac $sar8 cdac $fast_cold --samples 30"
+  "c3_cdac $sar8 cdac $fast_low --samples 30"
+  "c4_cdac $crossed cdac --corner fast_rc_high --samples 30"
+  "c5_cdac $crossed cdac --corner slow_rc_low --samples 30"
+  "c1_offset $sar8 offset $slow_hot --samples 30"
+  "c2_offset $sar8 offset $fast_cold --samples 30"
+  "c3_offset $sar8 offset $fast_low --samples 30"
+  "c4_offset $crossed offset --corner fast_rc_high --samples 30"
+  "c5_offset $crossed offset --corner slow_rc_low --samples 30"
   "c1_timer_margin $sar8 timer_margin $slow_hot"
   "c2_timer_margin $sar8 timer_margin $fast_cold"
   "c3_timer_margin $sar8 timer_margin $fast_low"
@@ -98,6 +106,7 @@ declare -A FIGURES=(
   [comparator_cell]="decision_1lsb_ps decision_1mv_ps"
   [timer_cell]="delay_tsel10_ps"
   [clkgen_cell]="last_cycle_margin_ps ckc_after_done_mv"
+  [bootstrap]="ron_high_ohm settle_error_rise_v settle_error_fall_v droop_up_v droop_down_v gate_source_max_v boost_across_max_v"
   [offset]="offset_mv"
   [cdac]="dnl_max_lsb"
   [convert]="max_error_lsb flagged_conversions"
@@ -164,7 +173,9 @@ print_run() {
       values=${values# }
       case " $values " in *" missing "*) failed=1 ;; esac
     else
-      values=$(grep "^$bench " "$log" | grep -o "[ ,:]$figure=[^,]*" | sed "s/^.$figure=//" | paste -sd' ')
+      # Read the run's own logs, since the summary line of a long print is cut short
+      values=$(cat "$out/$name/spec/$bench"/*/*.log 2>/dev/null | grep "^$figure = " | tail -n 1 | awk '{ print $3 }')
+      [ -n "$values" ] || values=$(grep "^$bench " "$log" | grep -o "[ ,:]$figure=[^,]*" | sed "s/^.$figure=//" | paste -sd' ')
     fi
     if [ -z "$values" ]; then
       values="missing"
@@ -174,6 +185,10 @@ print_run() {
     # Add the sigma of offset samples as an indication
     if [ "$figure" = offset_mv ] && [ "$failed" = 0 ]; then
       line="$line $(python3 -c 'import statistics, sys; v = [float(x) for x in sys.argv[1:]]; print(f"sigma_mv={statistics.stdev(v):.3g} of {len(v)} samples" if len(v) > 1 else "sigma_mv=missing")' $values)"
+    fi
+    # Add the worst CDAC sample
+    if [ "$figure" = dnl_max_lsb ] && [ "$failed" = 0 ]; then
+      line="$line $(python3 -c 'import sys; v = [float(x) for x in sys.argv[1:]]; print(f"worst_lsb={max(v):.3g} of {len(v)} samples")' $values)"
     fi
   done
   # Tell a missed row from a run that failed

@@ -39,6 +39,20 @@ def test_fit_places_an_offset_beyond_the_smallest_input(offset):
     assert intercept == pytest.approx(5e-10, rel=1e-6)
 
 
+def test_fit_finds_a_threshold_next_to_an_input():
+    print("timing: a threshold 2 uV above the -200 uV input, decided late")
+    law = decisions(5e-10, 43e-12, -198e-6)
+    intercept, tau, found = fit_regeneration(INPUTS, law, INPUTS > -198e-6)
+    assert found == pytest.approx(-198e-6, abs=0.05e-6)
+    assert tau == pytest.approx(43e-12, rel=1e-4)
+
+
+def test_fit_refuses_a_threshold_on_an_input():
+    print("timing: a threshold 0.1 uV from a decided input fails")
+    with pytest.raises(MeasurementError, match="ran onto a decided input"):
+        fit_regeneration(INPUTS, decisions(5e-10, 43e-12, -199.9e-6), INPUTS > -199.9e-6)
+
+
 def test_fit_refuses_signs_out_of_order():
     print("timing: an input decided positive below one decided negative fails")
     positive = INPUTS > 0

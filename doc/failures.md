@@ -78,6 +78,10 @@ At that crossed case the clock generator raised RSTL 0.891 ns after CLK, and the
 
 With a MIM ramp capacitor and long-channel starving devices, the timer margin bench (benches/timer_margin.py, run by hand on the cell netlists of the previous timer with the kit's ss models, 1.62 V, 125 C, res and cap high) put the shortest timer at 1311 ps against a 1 uV decision at 1198 ps, so a near-threshold input there would set no flag. The MIM ramp followed the capacitor corner, which nothing in the comparator does, and the long-channel starving devices slowed with temperature while the LVT latch did not. The ramp capacitor is now an nfet_01v8 gate (7.9 um by 4 um) and the starving devices are LVT devices of 0.15 um length, with the capacitor sized to put the shortest setting near the middle of the window between a 64 LSB and a 1 uV decision. `signoff sim signoff/sar8.toml timer_margin --corner tt,slow,fast` now gives margins of 6.25, 4.71 and 4.55 tau with the 3 sigma mismatch of both cells taken off, and doc/corners.md has the crossed cases.
 
+## Timer margin fit kept away from a decided input
+
+At ss, 1.62 V and 125 C the timer margin bench stopped with "the threshold fit ran onto a decided input, at -180 uV" (run c1_timer_margin of `make corners`). The drawn comparator's threshold after a negative decision lay 2.3 uV above the -200 uV input, which it decided in 1286 ps against 1066 ps for the others nearest, and the fit kept its threshold 5% of the gap between the inputs decided each way (20 uV) from either input. An input that close still regenerates by the same law, and only the logarithm's pole needs keeping out, so the fit now stops 0.1% of the gap (0.4 uV) short of a decided input and fails only when its threshold lands there. The same run then gave a threshold of -197.7 uV, tau 43.0 ps and a margin of 3.16 tau, and the row timer_margin_slow_hot keeps that case in the sign-off. A law with its threshold 2 uV from an input and one 0.1 uV from it are in tests/test_timing.py.
+
 ## Comparator threshold follows its last decision after a short reset
 
 The timer margin bench decides each input after a decision of the other sign with CKC low for 0.9 ns, and its fit finds the threshold moved toward the last decision by 59 uV at tt, 105 uV at slow and 53 uV at fast (`signoff sim signoff/sar8.toml timer_margin --corner tt,slow,fast`). The StrongARM's tail node had no reset device and started each decision from a voltage left by the last one, so a PMOS now resets it to VDD while CKC is low. The shift above remains with the tail reset in place and was not traced to a node. It is under 0.03 LSB, so it costs nothing in accuracy, and the bench fits the threshold together with the regeneration constant so that its 1 uV decision is taken from the moved threshold.
