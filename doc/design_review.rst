@@ -143,8 +143,9 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
      - An nfet_01v8 gate as the ramp capacitor and LVT starving devices of 0.15 um length, the
        shortest setting near the middle of its window, with at least 3 tau on each side after
        3 sigma mismatch of both cells.
-     - timer_margin (rows timer_margin and timer_metastable_range at every corner); the
-       crossed corners in doc/corners.md are hand runs of ``make corners``, outside CI
+     - timer_margin (rows timer_margin and timer_metastable_range at every corner, and
+       timer_margin_slow_hot at ss, 1.62 V, 125 C); the crossed corners in doc/corners.md are
+       hand runs of ``make corners``, outside CI
    * - L2
      - The near-threshold search probed the first sample from a DC operating point that the
        running converter never reaches, while DOUT showed the second, so both quarter-scale
@@ -243,7 +244,8 @@ comparator and near-threshold cases were run again on its cell netlists. No limi
      - a reset before the raw register captures; a lost flag at a legal operating point
      - The RSTL delay inverters are 0.9 um long, and the flag latch's NAND3 NMOS are 1.26 um
        wide. doc/corners.md has the runs again.
-     - closewin, flaglatch at the locked corners; ``make corners`` outside CI
+     - closewin, flaglatch at the locked corners, and the rows window_close_fast_cold and
+       shortest_pulse_slow_hot at those two cases; ``make corners`` outside CI
    * - L14
      - The first drawn comparator decided 1 mV 100 ps (tt) to 170 ps (slow) later than its
        schematic, from 15 um risers on DIP and DIN beside the CKD lines and long logic-row

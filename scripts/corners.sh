@@ -40,6 +40,8 @@ clock_crossed=benches/crossed/sar_clkgen_crossed.toml
 
 # Runs, cheap benches first
 # Each line holds the run's name, its configuration, its bench and the rest of its options.
+# The start-up bench is the loop's and not a block's, and runs last because it starts the
+# self-timed loop from a supply ramp, which the crossed cases move most.
 # The bootstrap deck is in no configuration of the sign-off, so it runs at the locked corners too.
 # Offset and CDAC draw the 30 samples of their rows, the ones drawn at tt in the sign-off.
 RUNS=(
@@ -96,6 +98,11 @@ RUNS=(
   "c3_convert $sar8 convert $fast_low"
   "c4_convert $crossed convert --corner fast_rc_high"
   "c5_convert $crossed convert --corner slow_rc_low"
+  "c1_startup $sar8 startup $slow_hot"
+  "c2_startup $sar8 startup $fast_cold"
+  "c3_startup $sar8 startup $fast_low"
+  "c4_startup $crossed startup --corner fast_rc_high"
+  "c5_startup $crossed startup --corner slow_rc_low"
 )
 
 # Figures printed for each bench
@@ -110,6 +117,7 @@ declare -A FIGURES=(
   [offset]="offset_mv"
   [cdac]="dnl_max_lsb"
   [convert]="max_error_lsb flagged_conversions"
+  [startup]="wrong_codes"
 )
 
 # Pick the runs

@@ -10,11 +10,17 @@ The specification holds the sar8 to its figures from 1.62 to 1.98 V and from -40
 | 4 | ff | 1.98 V | 125 C | high | fast transistors against the largest capacitors |
 | 5 | ss | 1.62 V | -40 C | low | slow transistors against the smallest capacitors |
 
-Cases 1 to 3 move the temperature or the supply of a locked corner with `--at`. The `--at` option can't move resistors and capacitors, and a configuration that includes the locked limits can't override their corners, so cases 4 and 5 come from benches/crossed/sar8_crossed.toml. It carries these two corners and the same cells and benches as signoff/sar8.toml, and no rows. Each drawn cell's bench has its own configuration, so benches/crossed/sar_flaglatch_crossed.toml, sar_comparator_crossed.toml, sar_timer_crossed.toml and sar_clkgen_crossed.toml carry the same two corners for them (with a typical corner that kind analog requires and that is not run).
+Cases 1 to 3 move the temperature or the supply of a locked corner with `--at`. The `--at` option can't move resistors and capacitors, and a configuration that includes the locked limits can't override their corners, so cases 4 and 5 come from benches/crossed/sar8_crossed.toml. It carries these two corners, the locked three and the same cells and benches as signoff/sar8.toml, with the bootstrap switch's characterisation deck added, and no rows. Each drawn cell's bench has its own configuration, so benches/crossed/sar_flaglatch_crossed.toml, sar_comparator_crossed.toml, sar_timer_crossed.toml and sar_clkgen_crossed.toml carry the same two corners for them (with a typical corner that kind analog requires and that is not run).
 
-## Results of the drawn cells
+Every block's shortest bench runs at each case. The bit latches have no bench of their own and run in convert, as the bootstrap switches and the CDAC do. The start-up bench runs too, because the loop's start from a supply ramp is the one behaviour that convert does not show.
 
-Each drawn cell's own bench ran once at each case, on its extracted layout (capacitance only), after the mends below. A figure meets its row when the table says met. The rows are those of signoff/sar_flaglatch.toml, signoff/sar_comparator.toml, signoff/sar_timer.toml and signoff/sar_clkgen.toml.
+## The run
+
+Every figure below is from one run of `CORNERS_PARALLEL=6 scripts/corners.sh` at commit 92209a0: 53 runs of one core each, six at a time on 8 cores, 25 minutes and 163 CPU minutes in all. The five start-up runs were added to the script after that commit and ran on its netlists and benches, five at a time, in 9 minutes and 57 CPU minutes (each start-up run holds two of its four starts side by side). The comparator, clock generator, timer and flag latch are simulated from their extracted layouts (capacitance only), the bootstrap switches, the CDAC and the bit latches from their schematics. The offset and CDAC runs draw the 30 samples of their rows with the sign-off's seeds. A figure meets its row when the table says met. The rows are those of signoff/sar8.toml and signoff/sar8.limits.toml for the converter's benches, and of signoff/sar_flaglatch.toml, sar_comparator.toml, sar_timer.toml and sar_clkgen.toml for the drawn cells.
+
+Nothing missed a row. The one failure was a bench's own: at case 1 the timer margin bench stopped before it had a figure, and it was mended (below).
+
+## Drawn cells
 
 | Bench | Figure | Row | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|---|---|
@@ -22,52 +28,55 @@ Each drawn cell's own bench ran once at each case, on its extracted layout (capa
 | comparator_cell | decision_1lsb_ps | decision_1lsb, at most 1000 ps | 947.7 met | 549.1 met | 686.4 met | 587.4 met | 969.1 met |
 | comparator_cell | decision_1mv_ps | no row | 1039.9 | 598.3 | 751.3 | 646.2 | 1049.1 |
 | timer_cell | delay_tsel10_ps | delay_tsel10, 780 to 3500 ps | 1765.7 met | 800.4 met | 1097.5 met | 915.4 met | 1747.3 met |
-| clkgen_cell | last_cycle_margin_ps | last_cycle_margin, at least 0 | 18776 met | 31706 met | 22484 met | 31533 met | 17519 met |
-| clkgen_cell | ckc_after_done_mv | the bench fails above a quarter of the supply | 2.7 | 0.8 | 2.7 | 4.5 | 0.5 |
+| clkgen_cell | last_cycle_margin_ps | last_cycle_margin, at least 0 | 18093 met | 31599 met | 21793 met | 31428 met | 16831 met |
+| clkgen_cell | ckc_after_done_mv | the bench fails above a quarter of the supply | 2.7 | 0.9 | 2.7 | 4.5 | 0.5 |
 
-You get these with `scripts/corners.sh build/corners NAME` for the runs named c1_flaglatch to c5_clkgen_cell, three at a time. The clkgen_cell runs above used its stand-in comparator's reset times from the comparator's schematic; the bench now types those of the drawn comparator, which are up to 86 ps longer, and was not run again at the crossed cases. They took 0.7, 0.6, 0.2 and 3.0 to 3.8 CPU minutes a run for the four benches.
+The clock generator's bench now takes the reset times of the drawn comparator, and its last-cycle margin fell by at most 0.7 ns against an earlier run with the reset times of the comparator's schematic.
 
-## Results of the converter on the drawn core
-
-These runs are c1 to c5 of `scripts/corners.sh` for convert, timer_margin and closewin, on the drawn core extracted (comparator, clock generator, timer and flag latch) with the step guard in the convert deck, one core a run, made at commit aa98c1c. Closewin at case 2 is the run after the RSTL mend below.
+## Converter
 
 | Bench | Figure | Row | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|---|---|
-| convert | max_error_lsb | function, at most 2 LSB | 1 met | 1 met | 1 met | 1 met | 2 met |
+| convert | max_error_lsb | function, at most 2 LSB | 0 met | 1 met | 1 met | 1 met | 2 met |
 | convert | flagged_conversions | no limit | 0 | 0 | 0 | 0 | 0 |
-| timer_margin | margin_tau | timer_margin, at least 3 tau | not measured | 3.89 met | 4.39 met | 4.01 met | 4.59 met |
-| timer_margin | metastable_lsb | timer_metastable_range, at most 0.0625 LSB | not measured | 5.9e-5 met | 6.3e-6 met | 3.0e-5 met | 2.9e-8 met |
+| timer_margin | margin_tau | timer_margin, at least 3 tau | 3.16 met | 3.89 met | 4.39 met | 4.01 met | 4.59 met |
+| timer_margin | metastable_lsb | timer_metastable_range, at most 0.0625 LSB | 1.7e-8 met | 5.9e-5 met | 6.3e-6 met | 3.0e-5 met | 2.9e-8 met |
 | closewin | errors | window_close, 0 checks | 0 met | 0 met | 0 met | 0 met | 0 met |
+| offset | sigma of offset_mv, 30 samples | offset, at most 4 mV | 3.45 | 3.05 | 3.48 | 3.26 | 3.18 |
+| cdac | dnl_max_lsb, worst of 30 samples | cdac_dnl, at most 0.5 LSB | 0.039 | 0.042 | 0.042 | 0.039 | 0.041 |
+| startup | wrong_codes after four starts | startup, 0 codes | 0 met | 0 met | 0 met | 0 met | 0 met |
 
-They took 13 to 20 CPU minutes a convert run, 7 to 9 a timer_margin run and 8 to 10 a closewin run.
+The offset and CDAC rows are judged at tt alone, where the sign-off gives 3.22 mV and 0.040 LSB, so their figures here are not judged, but they stay under those rows' limits at every case. Convert took 7 to 10 CPU minutes a run, startup 10 to 13, timer_margin 2 to 4, closewin about 1, offset 11 to 14 and cdac about 2.
 
-**Case 1, timer_margin, not measured.** The bench stopped with "the threshold fit ran onto a decided input, at -180 uV". At ss, 1.62 V and 125 C the drawn comparator's threshold after a negative decision lies just above -0.2 mV: the -0.2 mV input was decided negative in 1286 ps, against 1066 ps for +0.2 mV and 1066 ps for -0.5 mV, so it sat within a few microvolts of the threshold, and the fit keeps its threshold 5% of the gap (20 uV) away from any decided input. The comparator decided all ten inputs by their sign. Not mended: the bench's inputs are fixed, and a case whose threshold lands next to one of them needs either more inputs or a fit that may come that close. A least-squares fit by hand of the same ten decisions, with the threshold stepped from -199 to -180 uV, fitted best at -198 uV with tau 43 ps and the 1 uV decision at 1315 ps, against 1117 ps for the shortest timer and 778 ps for the 64 LSB decision in the same run: margins of 4.6 and 7.9 tau before the mismatch allowance, which that fit does not take off. This case stays listed here.
+At case 1 the shortest timer fires 136 ps (3.16 tau, with 3 sigma mismatch of both cells taken off) before a 1 uV decision. That is the smallest margin of the range, against 4.58 tau at the locked slow corner in the sign-off, with tau 43.0 ps against 41.0 ps there.
 
-## Results of the converter's blocks, before the drawing
+The convert codes show a gain error that follows the capacitor corner. With capacitors low the codes read high for positive inputs and low for negative ones (cases 2, 3 and 5). With capacitors high they read the other way at case 4 and right at case 1. At case 5 every level 44 LSB or more from mid-scale read 1 LSB out, and +753 mV read 250 for 248, so the gain there lies between +1.1 and +1.7%, and at case 4 it lies near -0.7%. The CDAC's unit capacitor is a 2 um square, so the kit's perimeter capacitance is about a sixth of it, and a group's charge moves by a factor of 1.5 between capacitors low and high (the cdac runs of cases 4 and 5). The top plate's own parasitic (switch, comparator pair, wiring) does not follow, and kref = 1.028 corrects it at typical only. Case 5 meets the function row at its bound.
 
-These runs were made on the schematic netlists with the flag latch extracted, before the comparator, clock generator and timer were drawn, with kref = 1.026. They are the runs c0 to c5 of `scripts/corners.sh` for flaglatch, cdac, offset, timer_margin, closewin and convert, 31 runs of one core each that took 208 CPU minutes. The converter's own benches ran again on the drawn core above; offset and cdac did not.
+## Bootstrap switch
 
-| Bench | Figure | Row | 1 | 2 | 3 | 4 | 5 |
-|---|---|---|---|---|---|---|---|
-| timer_margin | margin_tau | timer_margin, at least 3 tau | 3.41 met | 4.33 met | 5.26 met | 4.56 met | 4.72 met |
-| timer_margin | metastable_lsb | timer_metastable_range, at most 0.0625 LSB | 1.0e-9 met | 4.7e-5 met | 1.1e-6 met | 9.7e-6 met | 8.5e-10 met |
-| closewin | errors | window_close, 0 checks | 0 met | 1 missed, then 0 met | 0 met | 0 met | 0 met |
-| flaglatch | shortest_pulse_ps | shortest_pulse, at most 100 ps | 107.1 missed, then 78.5 met | 46.3 met | 76.0 met | 57.4 met | 93.9 met |
-| offset | sigma of offset_mv, 5 samples | offset, 4 mV sigma of 30 samples | 4.01 | 4.05 | 4.12 | 4.21 | 4.02 |
-| cdac | dnl_max_lsb, worst of 3 samples | cdac_dnl, at most 0.5 LSB in each sample | 0.0144 met | 0.0250 met | 0.0202 met | 0.0191 met | 0.0213 met |
-| convert | max_error_lsb | function, at most 2 LSB | 1 met | 1 met | 1 met | 1 met | 1 met |
-| convert | flagged_conversions | no limit | 0 | 1 | 0 | 0 | 0 |
+benches/char/bootstrap.sp on one switch with the CDAC as its load, from a 100 ohm source. The settling error is read 8.5 ns after CLK rises on a full-scale step, against the quarter LSB (1.56 mV) that the plan asks at the slow corner. Droop is the held top plate's move over 50 ns after a full-scale input step. The switch's largest gate-source voltage and the voltage across its boost capacitor stay at or under the supply, at most 1.98 V.
 
-The offset figures are an indication only, since the row asks for the sigma of 30 samples. The same five mismatch draws gave 3.99 mV at the typical corner (run c0_offset), against 3.22 mV for the 30 samples of the offset row on the schematic. The CDAC has not changed since.
+| Figure | tt | slow | fast | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|---|---|
+| on-resistance at 1.3 V, ohm | 276 | 302 | 282 | 435 | 186 | 349 | 277 | 314 |
+| settling error, rising step, uV | -7 | -17 | -11 | -123 | -4 | -14 | -19 | -6 |
+| settling error, falling step, uV | -6.7 | -7.8 | 1.3 | 43.3 | -3.8 | -3.5 | -2.9 | -5.0 |
+| droop after a rising step, uV | 29.5 | 0.3 | 192 | 1.1 | 187 | 192 | 5.6 | 175 |
+| largest gate-source voltage, V | 1.65 | 1.50 | 1.79 | 1.50 | 1.80 | 1.46 | 1.83 | 1.47 |
+| largest voltage across the boost capacitor, V | 1.80 | 1.62 | 1.98 | 1.62 | 1.98 | 1.62 | 1.98 | 1.62 |
+
+Case 1 gives the highest on-resistance and the largest settling error, 123 uV, under a tenth of the quarter LSB. The droop of up to 192 uV (0.03 LSB) comes with capacitors low and moves both sides alike.
 
 ## What missed, and the mends
 
-**Case 2, closewin.** RSTL rose 0.891 ns after CLK, and the bench asks for 0.95 ns, because the bit latches must not reset before the raw register has captured. The three inverters of the RSTL delay are now 0.9 um long instead of 0.7. `signoff sim signoff/sar8.toml closewin --corner fast --at temp=-40` on the drawn, extracted clock generator then gave RSTL 1.49 ns after CLK and no error.
+**Case 1, timer_margin, the bench stopped.** At ss, 1.62 V and 125 C the drawn comparator's threshold after a negative decision lies 2.3 uV above the -200 uV input, which it decided in 1286 ps against 1066 ps for the other inputs nearest, and the threshold fit kept 20 uV clear of any decided input, so the bench stopped. The fit now keeps only 0.4 uV clear, and the row timer_margin_slow_hot of signoff/sar8.toml holds the case in the sign-off.
 
-**Case 1, flaglatch.** The drawn flag latch needed an overlap of TOUT with CKC of 107.1 ps to set, against its row's 100 ps. Its NAND3 NMOS are now 1.26 um wide instead of 0.84, and run c1_flaglatch above gives 78.5 ps on the redrawn latch.
+**Case 2, closewin.** RSTL rose 0.891 ns after CLK, and the bench asks for 0.95 ns, because the bit latches must not reset before the raw register has captured. The three inverters of the RSTL delay are now 0.9 um long instead of 0.7, and the row window_close_fast_cold of signoff/sar8.toml holds the case.
 
-**Case 2, convert, before the drawing.** The conversion of +659.375 mV (the centre of code 233) set a flag and gave 234, within the 2 LSB row. The codes showed the gain error that one reference factor leaves at each case. On the drawn core with the step guard it read 1 LSB off at most and flagged none.
+**Case 1, flaglatch.** The drawn flag latch needed an overlap of TOUT with CKC of 107.1 ps to set, against its row's 100 ps. Its NAND3 NMOS are now 1.26 um wide instead of 0.84, and the row shortest_pulse_slow_hot of signoff/sar_flaglatch.toml holds the case.
+
+The design failures note has each of them with its runs. The three rows use the option `at` of a row on a locked corner, which can't move resistors and capacitors, so cases 4 and 5 have no rows.
 
 ## What was not run
 
-The offset ran 5 of the row's 30 samples and the CDAC 3 of 30 at the crossed cases, before the drawing, so neither sigma nor worst sample stands for its row, and the offset bench did not run at them again with the drawn comparator. The longer whole-converter benches (startup, nearthr, sine and sine24) did not run at the crossed cases.
+The longer whole-converter benches nearthr, sine and sine24 did not run at the crossed cases.
