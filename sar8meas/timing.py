@@ -8,13 +8,13 @@ from .waves import crossings
 
 # Input magnitudes of the regeneration fit, each decided both ways, in volts
 FIT_MAGNITUDES = (2e-4, 5e-4, 1.25e-3, 3.16e-3)
+SMALL_INPUT = 1e-6
+LARGE_INPUT = 64 * LSB
 
 # Nearest that the fitted threshold may come to a decided input, as a share of their gap
 # An input a few microvolts from the threshold is decided late but still by the law, so only
 # the log's pole is kept out. At ss, 1.62 V and 125 C the threshold lies 2 uV from -200 uV.
 THRESHOLD_CLEARANCE = 1e-3
-SMALL_INPUT = 1e-6
-LARGE_INPUT = 64 * LSB
 
 
 def delay_after(time, start, signal, level, after):

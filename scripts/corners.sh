@@ -40,8 +40,8 @@ clock_crossed=benches/crossed/sar_clkgen_crossed.toml
 
 # Runs, cheap benches first
 # Each line holds the run's name, its configuration, its bench and the rest of its options.
-# The start-up bench is the loop's and not a block's, and runs last because it starts the
-# self-timed loop from a supply ramp, which the crossed cases move most.
+# The start-up bench is the loop's and not a block's; it runs since convert does not start
+# the loop from a supply ramp.
 # The bootstrap deck is in no configuration of the sign-off, so it runs at the locked corners too.
 # Offset and CDAC draw the 30 samples of their rows, the ones drawn at tt in the sign-off.
 RUNS=(

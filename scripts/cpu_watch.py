@@ -44,7 +44,9 @@ def bench_of(folder):
     match = re.search(r"build/signoff/([^/]+)/spec/([^/]+)/([^/]+)", folder)
     if not match:
         return None
-    corner = match.group(3).split("-")[0].split("_")[0]
+    # Mismatch samples add up under their corner, and a run at a row's own temperature or
+    # supply (fast_temp_-40) stays apart from its corner
+    corner = re.sub(r"_sample_\d+$", "", match.group(3))
     return match.group(1), match.group(2), corner
 
 

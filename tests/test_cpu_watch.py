@@ -14,6 +14,12 @@ def test_bench_of_run_folders():
     assert bench_of("/tmp/elsewhere/run") is None
 
 
+def test_bench_of_samples_and_moved_corners():
+    assert bench_of("/x/build/signoff/sar8/spec/offset/tt_sample_12") == ("sar8", "offset", "tt")
+    assert bench_of("/x/build/signoff/sar8/spec/closewin/fast_temp_-40") == ("sar8", "closewin", "fast_temp_-40")
+    assert bench_of("/x/build/signoff/sar8/spec/timer_margin/slow_temp_125/mismatch") == ("sar8", "timer_margin", "slow_temp_125")
+
+
 def test_summary_adds_runs_of_a_bench():
     runs = {(10, 1): (120.0, "/x/build/signoff/sar8/spec/sine/tt/chunk1"),
             (11, 1): (60.0, "/x/build/signoff/sar8/spec/sine/tt/chunk2"),

@@ -30,9 +30,11 @@ Every figure below comes from the transistor netlists at the corners of the spec
 | sndr_24msps (stretch) | 41 dB | 48.52 dB | 47.63 dB | 49.59 dB | drawn core extracted | R |
 | timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 5.32 tau | 4.58 tau | 4.00 tau | comparator, timer, flag latch extracted | R (P the same) |
 | timer_metastable_range: at the nominal timer | 1/16 LSB | 5.3e-07 LSB | 2.9e-08 LSB | 3.0e-05 LSB | comparator, timer, flag latch extracted | R (P the same) |
+| timer_margin_slow_hot: timer_margin at ss, 1.62 V and 125 C | 3 tau | | 3.16 tau at 125 C | | comparator, timer, flag latch extracted | U |
 | offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV (R, K and P), 3.22 mV (L) | | | R, K and P: comparator extracted, with the CDAC's schematic as its load, which is why signoff's table marks the run as schematic; L: comparator schematic, with the bisection of before run R, on the same 19.5 uV grid | R, L |
 | cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.040 LSB (0.045 in P) | | | schematic CDAC | R |
 | window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | clock generator, timer, flag latch extracted | R |
+| window_close_fast_cold: window_close at ff, 1.98 V and -40 C | 0 | | | 0 at -40 C | clock generator, timer, flag latch extracted | U |
 | logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | Icarus | R |
 
 The drawn cells, each signed off in its own configuration with DRC in the kit's KLayout deck and in Magic's full rules, an LVS match and its row (run R; runs K, N and P gave the same figures, apart from the clock generator's row in K, before its bench took the drawn comparator's reset times):
@@ -43,6 +45,7 @@ The drawn cells, each signed off in its own configuration with DRC in the kit's 
 | sar_clkgen | last_cycle_margin: DONE to CLK rise with every decision as slow as the shortest timer | at least 0 | 27.1 ns (N, P) | 16.8 ns (N, P) | 31.4 ns (N, P) | 841 um2 |
 | sar_timer | delay_tsel10: CKC to TOUT at TSEL 10 | 780 to 3500 ps | 1145 ps | 1747 ps | 915 ps | 169 um2 |
 | sar_flaglatch | shortest_pulse: shortest overlap that sets F | 100 ps | 52.6 ps | 70.6 ps | 44.0 ps | 30 um2 |
+| sar_flaglatch | shortest_pulse_slow_hot: the same at ss, 1.62 V and 125 C (run U) | 100 ps | | 78.5 ps at 125 C | | |
 
 Runs:
 - K: a clean-clone run of `.ci/run` at commit c9eb2bf with an empty HOME (`signoff run` of signoff/sar8.toml and of each drawn cell's configuration), 54 minutes on 8 cores. Every drawn cell's configuration passed. The converter's figures of function, startup and sine in that run came from benches without the step guard below, and are replaced by run N.
@@ -50,6 +53,7 @@ Runs:
 - M: `signoff sim signoff/sar8.toml nearthr --corner tt` and `--corner slow`, hand runs while the bench was still in signoff/sar8.toml, with the timer and flag latch extracted and the comparator and clock generator still schematics, and without the step guard. At tt all six finals converted within 1 LSB, flagged wherever the shortest timer runs, in brackets of 0.45 uV (mid-scale), 0.89 uV (quarter-scale) and 0.55 uV (flag 7 edge), but the quarter-scale final above its threshold decided the other way at tolerances 100 times tighter; at slow the mid-scale final below its threshold did. The bench now runs outside CI with `make nearthr`, and signoff/pending says why its rows are open.
 - P: a clean-clone run of `.ci/run` at commit a15d7f3 with an empty HOME, 99 minutes on 8 cores (635 CPU minutes), exit 0: signoff/sar8.toml ended SIGNOFF OPEN with only the rows of signoff/pending open, and the four drawn cells' configurations SIGNOFF PASS. The commit after it changes only the README, doc/corners.md, doc/failures.md and doc/design_review.rst.
 - R: a clean-clone run of `.ci/run` at commit 52738ac with an empty HOME, 40 minutes on 8 cores and 305 core-minutes of ngspice, exit 0: signoff/sar8.toml ended SIGNOFF OPEN with only the rows of signoff/pending open, and the four drawn cells' configurations SIGNOFF PASS. The clone had no copy of the locked limits beside it, so its lock check was not applicable; `signoff lock` in the project passed. The commits after it change only documents.
+- U: a clean-clone run of `.ci/run` at commit 30b8da7 with an empty HOME, 38 minutes on 8 cores and 294.8 core-minutes of ngspice, exit 0, with 257 tests passed: signoff/sar8.toml ended SIGNOFF OPEN with only the rows of signoff/pending open, and the four drawn cells' configurations SIGNOFF PASS. Every figure of run R came out the same, and the rows of three crossed cases (doc/corners.md) were added. The commits after it change documents, comments, and the CPU watch's grouping of a row's own temperature apart from its corner, with `make test` passed on a fresh clone.
 - S: `python3 benches/char/levers.py` by hand at fast and slow on the convert deck that `signoff sim signoff/sar8.toml convert` writes, cut to six conversions, each variant on one core beside the reference with every step under 5 ps. The design failures note "Step guard longer than it claimed" gives its figures.
 - T: development runs of `signoff sim signoff/sar8.toml sine --corner C` and of `python3 benches/sine.py` with `--chunks 1` in a signoff environment, at tt and slow with the step guard of run R: the chunked and the single 64-point records gave the same 64 codes and SNDR at both corners (51.09 and 47.92 dB), in 22.5 against 22.0 core-minutes at tt.
 - N: runs with the step guard at commit aa98c1c: `signoff sim signoff/sar8.toml BENCH --corner C -j 1` for startup and sine at each corner, and the convert deck of run K with the step guard included, run by hand with ngspice at each corner; one core a run, five to nine runs at a time on 8 cores; and `signoff run signoff/sar_clkgen.toml` with the bench of commit 6acdde3, where benches/clkgen_cell.sp took the reset times of the drawn comparator (570, 902 and 437 ps from CKC falling to VALID falling, against 534, 816 and 424 ps for its schematic), which passed.
@@ -90,7 +94,7 @@ Pass the tests (the measurement code's tests, after every netlist, the drawn lay
 | OVR | out | A flag was set in the conversion that DOUT shows, or no conversion has passed since reset |
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 125 C |
 
-kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/char/cdac_settle.sp), and with the comparator's input pair on the top plates the gain of the typical convert run on the schematics gave 2.6%. The drawn comparator adds 2.7 to 2.9 fF of wiring to each input, 0.23% of the 1.198 pF that an AC run of the CDAC cell at tt gives for a top plate, so kref is 1.028.
+kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/char/cdac_settle.sp), and with the comparator's input pair on the top plates the gain of the typical convert run on the schematics gave 2.6%. The drawn comparator adds 2.7 to 2.9 fF of wiring to each input, 0.23% of the 1.198 pF that an AC run of the CDAC cell at tt gives for a top plate, so kref is 1.028. kref corrects the parasitic at typical only, so the gain follows the capacitor corner: the crossed cases of doc/corners.md put it near -0.7% with capacitors high and between +1.1% and +1.7% with capacitors low (convert, schematic CDAC and bootstrap, drawn core extracted), and at ss, 1.62 V, -40 C with capacitors low the worst code of convert is 2 LSB out, the bound of the function row.
 
 ## Blocks
 
@@ -108,40 +112,40 @@ kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/cha
 
 ## Benches
 
-| Bench | File | What it runs | Core-minutes at tt and at the slowest corner (run R) |
+| Bench | File | What it runs | Core-minutes at tt and at the slowest corner (run U) |
 |---|---|---|---|
-| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 7.8 at tt, 10.3 at slow |
-| startup | benches/startup.py | Four runs of three conversions after three reset reads once RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N; two decks at a time | 11.2 at tt, 12.6 at slow |
-| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows, run as four chunks side by side; SNDR, the ideal quantizer's SNDR, power and flagged fraction | 34.6 at tt, 41.7 at slow |
-| sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | 34.5 at tt, 40.5 at slow |
-| timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln|v - threshold|, with the threshold between the inputs decided each way, gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | 2.5 at tt, 2.3 at slow |
-| offset | benches/offset.sp | Comparator with both CDAC sides as its load, ten halvings of a 20 mV range onto a 19.5 uV grid, with the range moved by its width when the threshold lies beyond it; 30 mismatch samples at tt | 11.3 for the 30 samples |
-| cdac | benches/cdac.sp | Both CDAC sides, each group switched from VREFP to VREFN in turn, the charge summed over the time points, DNL from the weights; 30 mismatch samples at tt | 1.3 for the 30 samples |
-| closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 1.2 at tt, 1.2 at slow |
+| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 7.7 at tt, 9.6 at slow |
+| startup | benches/startup.py | Four runs of three conversions after three reset reads once RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N; two decks at a time | 11.1 at tt, 12.2 at slow |
+| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows, run as four chunks side by side; SNDR, the ideal quantizer's SNDR, power and flagged fraction | 31.3 at tt, 42.0 at slow |
+| sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | 32.5 at tt, 38.9 at slow |
+| timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln|v - threshold|, with the threshold between the inputs decided each way, gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | 2.3 at tt, 2.1 at slow, 2.2 at slow and 125 C |
+| offset | benches/offset.sp | Comparator with both CDAC sides as its load, ten halvings of a 20 mV range onto a 19.5 uV grid, with the range moved by its width when the threshold lies beyond it; 30 mismatch samples at tt | 11.5 for the 30 samples |
+| cdac | benches/cdac.sp | Both CDAC sides, each group switched from VREFP to VREFN in turn, the charge summed over the time points, DNL from the weights; 30 mismatch samples at tt | 0.8 for the 30 samples |
+| closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 1.2 at tt, 1.1 at slow, 0.9 at fast and -40 C |
 | reset | tb/sar8_backend_reset_tb.sv | Icarus reset test of the back end: power-up in reset, release with CLK parked, reset while running, release next to an edge; DOUT and OVR are watched for X or Z at every change from the first assertion of reset | seconds |
-| comparator_cell | benches/comparator_cell.sp (signoff/sar_comparator.toml) | The drawn comparator alone deciding +-1 LSB and +-1 mV, each after a large decision of the other sign | 0.4 at tt, 0.4 at slow |
-| clkgen_cell | benches/clkgen_cell.sp (signoff/sar_clkgen.toml) | The drawn clock generator at 16 MS/s with a stand-in comparator as slow as the shortest timer allows: eight CKC pulses, DONE before CLK rises, no CKC after DONE | 1.9 at tt, 1.6 at slow |
-| timer_cell | benches/timer_cell.sp (signoff/sar_timer.toml) | The drawn timer at its four TSEL settings after the shortest precharge, loaded by seven flag latches | 0.1 at tt, 0.1 at slow |
+| comparator_cell | benches/comparator_cell.sp (signoff/sar_comparator.toml) | The drawn comparator alone deciding +-1 LSB and +-1 mV, each after a large decision of the other sign | 0.5 at tt, 0.4 at slow, 0.3 at slow and 125 C |
+| clkgen_cell | benches/clkgen_cell.sp (signoff/sar_clkgen.toml) | The drawn clock generator at 16 MS/s with a stand-in comparator as slow as the shortest timer allows: eight CKC pulses, DONE before CLK rises, no CKC after DONE | 2.1 at tt, 2.1 at slow |
+| timer_cell | benches/timer_cell.sp (signoff/sar_timer.toml) | The drawn timer at its four TSEL settings after the shortest precharge, loaded by seven flag latches | 0.2 at tt, 0.1 at slow |
 | flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | 0.5 at tt, 0.4 at slow |
 | nearthr | benches/nearthr.py (benches/longer/sar8_nearthr.toml, outside CI) | TSEL 00: searches onto the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6 and by the decision time's distance to the threshold; TSEL 10: onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | 140 at tt (run M, wall minutes) |
 
-The CPU column comes from scripts/cpu_watch.py, which .ci/run starts beside the sign-off: it reads the CPU time of every ngspice process from /proc and adds up the runs of each bench at each corner, and .ci/run prints the table. In run R up to 26 ngspice runs shared the 8 cores, and the same decks took about a quarter less CPU on a machine with free cores (22.5 core-minutes for sine at tt in run T). No single ngspice run took more than 10.3 core-minutes (convert and the sine chunks at slow).
+The CPU column comes from scripts/cpu_watch.py, which .ci/run starts beside the sign-off: it reads the CPU time of every ngspice process from /proc and adds up the runs of each bench at each corner, and .ci/run prints the table. In run R up to 26 ngspice runs shared the 8 cores (the load average reached 26 in run U too), and the same decks took about a quarter less CPU on a machine with free cores (22.5 core-minutes for sine at tt in run T). No single ngspice run took more than 10.5 core-minutes (the sine chunks and convert at slow).
 
-The plan's CI budget against run R, in core-minutes over tt, slow and fast:
+The plan's CI budget against run U, in core-minutes over tt, slow and fast, with the crossed cases' rows in their benches:
 
-| Bench | Budget | Run R |
+| Bench | Budget | Run U |
 |---|---|---|
-| sine, chunks included | 95 | 107.8, over (82 in development runs with free cores) |
-| sine24 | 65 | 105.7, over |
-| convert, TSEL 10 | 30 | 25.2 |
-| startup | 35 | 34.4 |
-| timer_margin | 25 | 7.1 |
-| closewin | 25 | 3.5 |
-| offset, 30 samples | 45 | 11.3 |
-| cdac, 30 samples | 30 | 1.3 |
-| drawn cells' configurations | 15 | 7.8 |
-| planted faults | 20 | under 1 |
-| Total of today's benches | 385 | 305.0 |
+| sine, chunks included | 95 | 102.5, over (82 in development runs with free cores) |
+| sine24 | 65 | 99.7, over |
+| convert, TSEL 10 | 30 | 24.0 |
+| startup | 35 | 33.9 |
+| timer_margin | 25 | 8.5 |
+| closewin | 25 | 4.2 |
+| offset, 30 samples | 45 | 11.5 |
+| cdac, 30 samples | 30 | 0.8 |
+| drawn cells' configurations | 15 | 8.7 |
+| planted faults | 20 | 1.0 |
+| Total of today's benches | 385 | 294.8 |
 
 The two sine benches stay over their budgets; the design failures note "Sine records over their CPU budget" gives the attempts and the next step.
 
