@@ -23,8 +23,8 @@ TIGHT = "reltol=1e-5 vntol=1e-10 abstol=1e-15"
 SEED = 11
 
 # Steps and stop times
-# The second CKC pulse rises at 4 ns. At slow the timer at TSEL 11 fires 2.65 ns later and the
-# shortest timer 1.07 ns later, so each deck stops with at least 0.85 ns to spare. The nominal
+# The second CKC pulse rises at 4 ns. At ss, 1.62 V and 125 C the timer at TSEL 11 fires 2.66 ns
+# later and the shortest timer 1.12 ns later, so each deck stops with at least 0.84 ns to spare. The nominal
 # deck keeps its 2 ps step, since a 4 ps step moved the metastability range by 1.3% at tt.
 # The mismatch deck reads only the spread of its samples, which a 5 ps step moved by 0.05%.
 NOMINAL_TRAN = "2p 7.5n"
