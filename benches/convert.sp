@@ -29,8 +29,11 @@ vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 9.9n 62.5n)
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rrst rst_src rst_n 50
-vtsel1 tsel1 0 {vdd}
-vtsel0 tsel0 0 0
+
+* timer setting, nominal unless benches/convert.py sets another
+.param select1=1 select0=0
+vtsel1 tsel1 0 {select1*vdd}
+vtsel0 tsel0 0 {select0*vdd}
 
 * input levels, each step crossing half the scale
 * Level j is tracked from the CLK rise at 20+62.5(j+1) ns and changes 3 ns before it.
@@ -77,7 +80,9 @@ covr ovr 0 10f
 vnoisep noise_p 0 0
 vnoisen noise_n 0 0
 
+* waves, the raw bits and flags too
 .save v(guard_v) v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
++ v(xadc.d7) v(xadc.d6) v(xadc.d5) v(xadc.d4) v(xadc.d3) v(xadc.d2) v(xadc.d1) v(xadc.d0) v(xadc.f7) v(xadc.f6) v(xadc.f5) v(xadc.f4) v(xadc.f3) v(xadc.f2) v(xadc.f1)
 .tran 0.5n 1215n 0 2n
 
 .control
@@ -91,11 +96,11 @@ set guard_ok = 0
 if guard_ticks gt 0
   set guard_ok = 1
 end
-linearize v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+linearize v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr) v(xadc.d7) v(xadc.d6) v(xadc.d5) v(xadc.d4) v(xadc.d3) v(xadc.d2) v(xadc.d1) v(xadc.d0) v(xadc.f7) v(xadc.f6) v(xadc.f5) v(xadc.f4) v(xadc.f3) v(xadc.f2) v(xadc.f1)
 set wr_singlescale
 set wr_vecnames
 if $guard_ok = 1
-  wrdata convert_waves.txt v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr)
+  wrdata convert_waves.txt v(clk) v(vsp) v(vsn) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(ovr) v(xadc.d7) v(xadc.d6) v(xadc.d5) v(xadc.d4) v(xadc.d3) v(xadc.d2) v(xadc.d1) v(xadc.d0) v(xadc.f7) v(xadc.f6) v(xadc.f5) v(xadc.f4) v(xadc.f3) v(xadc.f2) v(xadc.f1)
 else
   echo "convert: the step guard ticked fewer than 100 times, so no waves are written"
 end

@@ -47,13 +47,13 @@ C {devices/lab_pin.sym} 2080 0 0 0 {name=l21 lab=INP}
 C {devices/lab_pin.sym} 2120 -30 0 1 {name=l22 lab=DIP}
 C {devices/lab_pin.sym} 2120 30 0 1 {name=l23 lab=TAIL}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l24 lab=VSS}
-T {2.5 mV offset sigma} 1940 50 0 0 0.2 0.2 {}
+T {offset sigma 2.5 mV aim, 3.22 mV run} 1940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MINN L=0.3 W=13 nf=2 mult=1 ad=1.885 as=3.77 pd=13.58 ps=27.16 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l25 lab=INN}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l26 lab=DIN}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l27 lab=TAIL}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l28 lab=VSS}
-T {2.5 mV offset sigma} -160 370 0 0 0.2 0.2 {}
+T {offset sigma 2.5 mV aim, 3.22 mV run} -160 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 320 0 0 {name=MXNP L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 400 320 0 0 {name=l29 lab=OUTP}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l30 lab=OUTN}

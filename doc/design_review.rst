@@ -281,8 +281,7 @@ Review of the drawn core and of the changed plan
 ------------------------------------------------
 
 The converter with its drawn cells extracted was read as netlists, decks and layout scripts,
-and the changed plan was reviewed after it. The rows below are those that the sign-off's
-speed touches. No limit was eased.
+and the changed plan was reviewed after it. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -293,6 +292,33 @@ speed touches. No limit was eased.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - A flag sets while TOUT, CKC and S<k> overlap for the flag latch's shortest setting
+       pulse, and CKC falls 120 to 230 ps after VALID, but the timer margin bench had no
+       clock generator and took both margins against VALID, which credited 2 to 3 tau that
+       did not exist.
+     - the signed-off timer margin was not true
+     - The timer margin bench runs the comparator, clock generator, timer and flag latches
+       in one loop and takes every margin and metastable range against the flag edge, CKC
+       fall less the flag latch's shortest setting overlap, with the mismatch of all four
+       cells. Every NMOS of the timer's logic is LVT and the TSEL 00 and 01 starving
+       devices are longer, so that TSEL 00 sits in its window at tt, slow and fast. Open:
+       the timer slows with temperature more than the comparator, so at ss, 1.62 V and
+       125 C it is 0.64 tau from a flag on a 1 uV decision, and at ff, 1.98 V and -40 C
+       its metastable range is 4.9 LSB (signoff/pending, and the design failures note
+       "Shortest timer against the flag edge at the crossed temperatures").
+     - timer_margin with the rows timer_margin, timer_metastable_range_shortest,
+       timer_metastable_range, timer_margin_slow_hot and
+       timer_metastable_range_shortest_fast_cold
+   * - D2
+     - At TSEL 00 the extracted converter flagged every code centre and read codes up to
+       9 LSB off, with every raw bit right, because the shortest timer fired before the flag
+       edge of any decision slower than a residue of about 10 LSB.
+     - a legal pin setting gave wrong codes
+     - As D1. The convert bench converts its levels at TSEL 10 and again at TSEL 00, prints
+       each flag with its cycle, and a row holds every TSEL 00 code within 1 LSB of its
+       TSEL 10 code.
+     - convert (function_tsel00)
    * - D4
      - The sign-off took about 640 core-minutes and 103 minutes of CI against the
        120-minute limit before the near-threshold bench, the model, the rare-event bench,
@@ -304,6 +330,27 @@ speed touches. No limit was eased.
        bisection on the same grid, a shorter CDAC sequence, shorter window-closing and
        timer-margin runs). The drawn cells' configurations run beside the converter's.
      - the wall time that .ci/run prints; the README's CPU column against the budget
+   * - D5
+     - The clock generator's cell bench held its stand-in comparator to the shortest
+       timer's decisions, but the converter runs at TSEL 10.
+     - the last-cycle margin was shown for a setting that is not used
+     - The stand-in decides when a drawn timer at TSEL 10 on the same CKC fires, which is
+       later than any unflagged decision, and the bench fails unless TOUT overlaps CKC by at
+       least the flag latch's largest shortest setting pulse.
+     - clkgen_cell (signoff/sar_clkgen.toml)
+   * - D6
+     - The timer cell bench's check for an early TOUT looked where TOUT is always low.
+     - a check that could not fail
+     - Each setting's delay after a 0.9 ns precharge must lie within 1% of its delay after
+       a 6 ns one. A copy with a 0.3 ns precharge failed it at every setting and corner.
+     - timer_cell (signoff/sar_timer.toml)
+   * - D7
+     - S7..S0, DONE and BM0 carried no estimated wire load in the top level, and the back
+       end's bridges loaded D and F with nothing.
+     - undrawn nets ran light
+     - 10 fF on each state line, 4 fF on DONE and BM0, and 2 fF more on each raw bit and flag
+       for the back end's register input.
+     - every whole-converter bench
    * - P1
      - A budget of 440 core-minutes was below what the measured benches and levers give,
        about 720 to 810 with the near-threshold bench back.
@@ -323,6 +370,14 @@ speed touches. No limit was eased.
        long; this is open.
      - benches/char/levers.py, run by hand (its runs in the README); the design failures
        note "Step guard longer than it claimed"
+   * - P3
+     - "No code centre flagged at TSEL 00" fails on a correct converter, since the gain
+       error can move a centre to within 0.05 LSB of a threshold, inside TSEL 00's
+       metastable range.
+     - a check that fails on a correct circuit
+     - At TSEL 00 every code must lie within 1 LSB of its TSEL 10 code, each flag is printed
+       with its cycle, and the absolute error stays with the function rows.
+     - convert (function_tsel00)
    * - P4
      - A chunked record that failed unless the overlapping conversion read the same code in
        both chunks would fail on a correct netlist one sign-off in five to two, since the

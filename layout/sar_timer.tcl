@@ -139,15 +139,17 @@ rect metal1 [expr {$rampx - 0.115}] [expr {$padmid - 0.115}] [expr {$rampx + 0.1
 # Starving devices
 # Four LVT islands side by side, each with FOOT on its left and RAMP on its right, so that
 # all four carry their current the same way. Each gate drops to a pad on its metal 2 track.
+# The ENB and ENC devices are longer than the others, which sets TSEL 01 and 00.
 set islands {}
 set x 9.80
-foreach {net width pady} [list VDD 0.42 $enay ENA 0.42 $enay ENB 0.42 $enby ENC 1.0 $ency] {
+foreach {net width length pady} [list VDD 0.42 0.15 $enay ENA 0.42 0.15 $enay ENB 0.42 0.30 $enby ENC 0.42 1.00 $ency] {
     set bottom [expr {$ntop - $width}]
-    set gx [expr {$x + 0.365}]
-    rect ndiff $x $bottom [expr {$x + 0.73}] $ntop
-    rect poly [expr {$x + 0.29}] [expr {$pady - 0.165}] [expr {$x + 0.44}] [expr {$ntop + 0.13}]
-    rect nfetlvt [expr {$x + 0.29}] $bottom [expr {$x + 0.44}] $ntop
-    foreach cx [list [expr {$x + 0.145}] [expr {$x + 0.585}]] {
+    set gx [expr {$x + 0.29 + $length / 2.0}]
+    set drain [expr {$x + 0.29 + $length + 0.145}]
+    rect ndiff $x $bottom [expr {$x + 0.58 + $length}] $ntop
+    rect poly [expr {$x + 0.29}] [expr {$pady - 0.165}] [expr {$x + 0.29 + $length}] [expr {$ntop + 0.13}]
+    rect nfetlvt [expr {$x + 0.29}] $bottom [expr {$x + 0.29 + $length}] $ntop
+    foreach cx [list [expr {$x + 0.145}] $drain] {
         rect ndc [expr {$cx - 0.085}] [expr {$bottom + 0.06}] [expr {$cx + 0.085}] [expr {$ntop - 0.06}]
     }
     rect poly [expr {$gx - 0.135}] [expr {$pady - 0.165}] [expr {$gx + 0.135}] [expr {$pady + 0.165}]
@@ -156,17 +158,19 @@ foreach {net width pady} [list VDD 0.42 $enay ENA 0.42 $enay ENB 0.42 $enby ENC 
     # FOOT to the lower track, RAMP up to the ramp track
     strap [expr {$x + 0.145}] [expr {$bottom - 0.02}] [expr {$ntop + 0.02}]
     contact [expr {$x + 0.145}] $lowmid
-    strap [expr {$x + 0.585}] [expr {$bottom - 0.02}] [expr {$padmid + 0.115}]
-    contact [expr {$x + 0.585}] $padmid
+    strap $drain [expr {$bottom - 0.02}] [expr {$padmid + 0.115}]
+    contact $drain $padmid
     lappend islands [list $net $x $gx]
-    set x [expr {$x + 1.0}]
+    set x [expr {$x + 0.85 + $length}]
 }
+set groups [expr {$x + 0.20}]
 
 # Gate groups
 # Each group is one diffusion strip of NMOS under one of PMOS after a start: its gates (net,
 # NMOS and PMOS width) and the nets of the nodes around them (NMOS, PMOS), where "-" is a
 # series node with no contact. A node between gates of unequal width steps 0.10 from the
-# narrower gate, so that the wider gate keeps 0.25 of diffusion beside it.
+# narrower gate, so that the wider gate keeps 0.25 of diffusion beside it. Every NMOS gate is
+# LVT, so that the timer's logic slows with the comparator's latch at the slow corner.
 set gates {}
 set nodes {}
 proc group {start gatelist nodelist} {
@@ -244,6 +248,7 @@ proc group {start gatelist nodelist} {
         rect ndiff $gx [expr {$ntop - $wn}] [expr {$gx + 0.15}] $ntop
         rect pdiff $gx $pbot [expr {$gx + 0.15}] [expr {$pbot + $wp}]
         rect poly $gx [expr {$ntop - $wn - 0.13}] [expr {$gx + 0.15}] [expr {$pbot + $wp + 0.13}]
+        rect nfetlvt $gx [expr {$ntop - $wn}] [expr {$gx + 0.15}] $ntop
     }
     return [expr {[lindex $gates end 1] + 0.15 + 0.29}]
 }
@@ -286,7 +291,7 @@ proc gateright {k} {
 # Four fingers of MPRE over four of MSW on CKD, then the threshold inverter on RAMP.
 set R [llength $nodes]
 set GR [llength $gates]
-set right [group 14.0 {{CKD 0.5 2.0} {CKD 0.5 2.0} {CKD 0.5 2.0} {CKD 0.5 2.0} {RAMP 1.0 2.0}} \
+set right [group $groups {{CKD 0.5 2.0} {CKD 0.5 2.0} {CKD 0.5 2.0} {CKD 0.5 2.0} {RAMP 1.0 2.0}} \
     {{VSS VDD} {FOOT RAMP} {VSS VDD} {FOOT RAMP} {VSS VDD} {RAMPB RAMPB}}]
 
 # Output NAND of RAMPB and CKD

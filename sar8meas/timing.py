@@ -17,17 +17,29 @@ LARGE_INPUT = 64 * LSB
 THRESHOLD_CLEARANCE = 1e-3
 
 
-def delay_after(time, start, signal, level, after):
-    """Return the delay from the rise of start to the next rise of signal, both taken after a time."""
-    starts = crossings(time, start, level, True)
-    starts = starts[starts > after]
-    if starts.size == 0:
-        raise MeasurementError(f"no rising clock edge after {after:g} s")
-    ends = crossings(time, signal, level, True)
-    ends = ends[ends > starts[0]]
-    if ends.size == 0:
-        raise MeasurementError(f"no rising output edge after the clock edge at {starts[0]:g} s")
-    return ends[0] - starts[0]
+def cycle_edges(time, ckc, valid, tout, level, cycle):
+    """Return the edges of one CKC pulse of a loop, counted from 0, in seconds.
+
+    ckc_rise starts the pulse, and every other edge is the first after it and before the next
+    CKC rise: ckc_fall, valid (VALID rising), valid_fall after that, and tout (TOUT rising while
+    CKC is high). An edge that is not there is None, except ckc_rise, whose absence fails.
+    """
+    rises = crossings(time, ckc, level, True)
+    if rises.size <= cycle:
+        raise MeasurementError(f"CKC rose {rises.size} times, so it has no pulse {cycle}")
+    start = rises[cycle]
+    end = rises[cycle + 1] if rises.size > cycle + 1 else time[-1]
+
+    def first(edges, after, before):
+        inside = edges[(edges > after) & (edges < before)]
+        return float(inside[0]) if inside.size else None
+
+    fall = first(crossings(time, ckc, level, False), start, end)
+    valid_rise = first(crossings(time, valid, level, True), start, end)
+    valid_fall = None if valid_rise is None else first(crossings(time, valid, level, False), valid_rise, end)
+    tout_rise = first(crossings(time, tout, level, True), start, end if fall is None else fall)
+    return {"ckc_rise": float(start), "ckc_fall": fall, "valid": valid_rise, "valid_fall": valid_fall,
+            "tout": tout_rise}
 
 
 def fit_regeneration(inputs, times, positive=None):
@@ -79,21 +91,25 @@ def fit_regeneration(inputs, times, positive=None):
     return intercept, tau, offset
 
 
-def margins(timer_shortest, timer_nominal, decision_large, decision_small, intercept, tau, spread=0.0):
-    """Return the timer's margins and the metastability range.
+def flag_margins(timer_early, timer_late, timer_nominal, flag_large, flag_intercept, tau, spread=0.0):
+    """Return the shortest timer's margins to a flag and the metastable ranges.
 
-    The shortest timer must fire after the decision of a large input and before that of a small
-    one. spread is the mismatch allowance taken off both margins. The metastability range is the
-    input whose decision comes as late as the nominal timer, in LSB.
+    A flag sets when TOUT rises before the flag edge, CKC fall less the flag latch's shortest
+    setting overlap. The flag edge of an input v lies at flag_intercept - tau ln v, all times from
+    CKC rise. The shortest timer, which fires between timer_early and timer_late, must stay after
+    the flag edge of a 64 LSB decision (flag_large) and before that of a 1 uV one. spread is the
+    mismatch allowance, taken off both margins and off the early side of the metastable range at
+    the shortest setting. A metastable range is the input whose flag edge comes with its timer.
     """
-    low = timer_shortest - decision_large - spread
-    high = decision_small - timer_shortest - spread
-    range_volts = np.exp((intercept - timer_nominal) / tau)
+    flag_small = flag_intercept - tau * np.log(SMALL_INPUT)
+    low = timer_early - flag_large - spread
+    high = flag_small - timer_late - spread
     return {
         "margin_low_ps": low * 1e12,
         "margin_high_ps": high * 1e12,
         "margin_low_tau": low / tau,
         "margin_high_tau": high / tau,
         "margin_tau": min(low, high) / tau,
-        "metastable_lsb": range_volts / LSB,
+        "metastable_00_lsb": float(np.exp((flag_intercept - timer_early + spread) / tau) / LSB),
+        "metastable_lsb": float(np.exp((flag_intercept - timer_nominal) / tau) / LSB),
     }

@@ -107,16 +107,16 @@ RUNS=(
 
 # Figures printed for each bench
 declare -A FIGURES=(
-  [timer_margin]="margin_tau metastable_lsb"
+  [timer_margin]="margin_tau metastable_00_lsb metastable_lsb"
   [closewin]="errors"
   [flaglatch]="shortest_pulse_ps"
   [comparator_cell]="decision_1lsb_ps decision_1mv_ps"
-  [timer_cell]="delay_tsel10_ps"
+  [timer_cell]="delay_tsel10_ps precharge_error_pct"
   [clkgen_cell]="last_cycle_margin_ps ckc_after_done_mv"
   [bootstrap]="ron_high_ohm settle_error_rise_v settle_error_fall_v droop_up_v droop_down_v gate_source_max_v boost_across_max_v"
   [offset]="offset_mv"
   [cdac]="dnl_max_lsb"
-  [convert]="max_error_lsb flagged_conversions"
+  [convert]="max_error_lsb flagged_conversions tsel00_max_diff_lsb tsel00_flagged_conversions"
   [startup]="wrong_codes"
 )
 

@@ -66,6 +66,36 @@ cwire_f4 F4 VSS 4f
 cwire_f3 F3 VSS 4f
 cwire_f2 F2 VSS 4f
 cwire_f1 F1 VSS 4f
+cwire_bm0 BM0 VSS 4f
+cwire_done DONE VSS 4f
+
+* state lines to the latches
+cwire_s7 S7 VSS 10f
+cwire_s6 S6 VSS 10f
+cwire_s5 S5 VSS 10f
+cwire_s4 S4 VSS 10f
+cwire_s3 S3 VSS 10f
+cwire_s2 S2 VSS 10f
+cwire_s1 S1 VSS 10f
+cwire_s0 S0 VSS 10f
+
+* back end register inputs
+* 2 fF is the D pin of sky130_fd_sc_hd__dfrtp_1 in the kit's typical Liberty (1.98 fF).
+cbackend_d7 D7 VSS 2f
+cbackend_d6 D6 VSS 2f
+cbackend_d5 D5 VSS 2f
+cbackend_d4 D4 VSS 2f
+cbackend_d3 D3 VSS 2f
+cbackend_d2 D2 VSS 2f
+cbackend_d1 D1 VSS 2f
+cbackend_d0 D0 VSS 2f
+cbackend_f7 F7 VSS 2f
+cbackend_f6 F6 VSS 2f
+cbackend_f5 F5 VSS 2f
+cbackend_f4 F4 VSS 2f
+cbackend_f3 F3 VSS 2f
+cbackend_f2 F2 VSS 2f
+cbackend_f1 F1 VSS 2f
 
 .ends sar8_core
 

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from sar8meas import LSB, MeasurementError
-from sar8meas.conversions import WAVE_COLUMNS, ideal_code, read_conversions
+from sar8meas.conversions import (
+    FLAG_COLUMNS, RAW_COLUMNS, WAVE_COLUMNS, corrected_code, ideal_code, read_conversions, read_raw)
 from sar8meas.convert import main as convert_main
 from sar8meas.waves import read_table
 
@@ -18,13 +19,28 @@ HIGH = 10e-9
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def synthetic_waves(path, vdiffs, codes, ovr):
+def flagged_source(code):
+    """Return a raw code and flagged cycle that the back end corrects to code, with its lowest set bit flagged."""
+    cycle = (code & -code).bit_length() - 1
+    if not 1 <= cycle <= 7:
+        raise ValueError(f"no flagged cycle corrects to code {code}")
+    return code - (1 << cycle) + (1 << cycle) - 1, [cycle]
+
+
+def synthetic_waves(path, vdiffs, codes, ovr, raw=None, flags=None, columns=None):
     """Write a wrdata-style table in which conversion n (from fall n) shows codes[n] two rises later.
 
     The input is vdiffs[n] only from halfway through tracking to 2 ns after fall n, and its
     negative at every other time, so a sample taken at the rise or after the fall reads a wrong code.
+    The raw bits and flags of conversion n hold raw[n] and flags[n] only from 2 ns before the rise
+    after fall n to 0.5 ns after it, and their complements at every other time. By default an
+    unflagged conversion's raw code is its code, and a flagged one's comes from flagged_source.
     """
     count = len(vdiffs)
+    if raw is None or flags is None:
+        sources = [flagged_source(code) if flagged else (code, []) for code, flagged in zip(codes, ovr)]
+        raw = [source[0] for source in sources] if raw is None else raw
+        flags = [source[1] for source in sources] if flags is None else flags
     step = 0.1e-9
     time = np.arange(0, FIRST_RISE + (count + 3) * PERIOD, step)
     phase = (time - FIRST_RISE) % PERIOD
@@ -32,6 +48,7 @@ def synthetic_waves(path, vdiffs, codes, ovr):
     vdiff = np.zeros_like(time)
     dout = np.zeros((8, len(time)))
     flag = np.zeros_like(time)
+    latches = np.full((15, len(time)), VDD)
     for index in range(count):
         fall = FIRST_RISE + index * PERIOD + HIGH
         vdiff[time >= fall - HIGH] = -vdiffs[index]
@@ -41,10 +58,24 @@ def synthetic_waves(path, vdiffs, codes, ovr):
         for bit in range(8):
             dout[7 - bit, shown] = VDD * (codes[index] >> bit & 1)
         flag[shown] = VDD * ovr[index]
-    columns = [clk, 0.9 + vdiff / 2, 0.9 - vdiff / 2, *dout, flag]
+        close = FIRST_RISE + (index + 1) * PERIOD
+        held = (time >= close - 2e-9) & (time <= close + 0.5e-9)
+        for bit in range(8):
+            value = raw[index] >> bit & 1
+            latches[7 - bit, (time >= fall) & (time < close + 1e-9)] = VDD * (1 - value)
+            latches[7 - bit, held] = VDD * value
+        for row, cycle in enumerate(range(7, 0, -1)):
+            value = int(cycle in flags[index])
+            latches[8 + row, (time >= fall) & (time < close + 1e-9)] = VDD * (1 - value)
+            latches[8 + row, held] = VDD * value
+    table = dict(zip(["v(clk)", "v(vsp)", "v(vsn)"], [clk, 0.9 + vdiff / 2, 0.9 - vdiff / 2]))
+    table.update(zip(WAVE_COLUMNS[3:11], dout))
+    table["v(ovr)"] = flag
+    table.update(zip(RAW_COLUMNS, latches))
+    names = [name for name in WAVE_COLUMNS + RAW_COLUMNS if columns is None or name in columns]
     with open(path, "w") as handle:
-        handle.write(" ".join(["time", *WAVE_COLUMNS]) + "\n")
-        for row in zip(time, *columns):
+        handle.write(" ".join(["time", *names]) + "\n")
+        for row in zip(time, *[table[name] for name in names]):
             handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
 
@@ -61,11 +92,11 @@ def test_ideal_code_edges():
 def test_codes_and_flags_read_back(tmp_path, first):
     vdiffs = [(code - 127.5) * LSB for code in (248, 8, 233)]
     path = tmp_path / "waves.txt"
-    synthetic_waves(path, vdiffs, [248, 9, 231], [0, 1, 0])
+    synthetic_waves(path, vdiffs, [248, 10, 231], [0, 1, 0])
     result = read_conversions(read_table(str(path), WAVE_COLUMNS), VDD, first, 3 - first)
     assert np.allclose(result["vdiff"], vdiffs[first:], atol=1e-9)
     assert list(result["ideal"]) == [248, 8, 233][first:]
-    assert list(result["code"]) == [248, 9, 231][first:]
+    assert list(result["code"]) == [248, 10, 231][first:]
     assert list(result["ovr"]) == [0, 1, 0][first:]
 
 
@@ -74,9 +105,9 @@ def test_codes_and_flags_read_back(tmp_path, first):
     "codes, ovr",
     [
         ([250, 8, 232], [0, 0, 1]),
-        ([247, 8, 235], [1, 0, 0]),
+        ([247, 8, 235], [0, 1, 0]),
         ([246, 8, 234], [0, 0, 1]),
-        ([249, 8, 231], [1, 0, 0]),
+        ([249, 8, 231], [0, 1, 0]),
     ],
 )
 def test_worst_error_in_either_order(tmp_path, capsys, codes, ovr):
@@ -134,3 +165,61 @@ def test_half_level_bit_fails(tmp_path):
     open(path, "w").write("\n".join(fixed) + "\n")
     with pytest.raises(MeasurementError, match="between logic levels"):
         read_conversions(read_table(str(path), WAVE_COLUMNS), VDD, 0, 1)
+
+
+# Check the correction against hand-worked codes, flags given in both orders
+@pytest.mark.parametrize(
+    "raw, flagged, code",
+    [
+        (0b10110111, [], 0b10110111),
+        (0b10110111, [4], 0b10110000),
+        (0b10110111, [4, 2], 0b10110000),
+        (0b10110111, [2, 4], 0b10110000),
+        (0b01001111, [7], 0b10000000),
+        (0b10000000, [1], 0b10000010),
+    ],
+)
+def test_corrected_code(raw, flagged, code):
+    assert corrected_code(raw, flagged) == code
+
+
+def test_raw_codes_and_flags_read_at_the_window_close(tmp_path):
+    vdiffs = [(code - 127.5) * LSB for code in (248, 8, 233)]
+    path = tmp_path / "waves.txt"
+    synthetic_waves(path, vdiffs, [248, 8, 232], [0, 0, 1], raw=[248, 8, 237], flags=[[], [], [3]])
+    columns = read_table(str(path), WAVE_COLUMNS + RAW_COLUMNS)
+    result = read_raw(columns, VDD, read_conversions(columns, VDD, 0, 3))
+    assert list(result["raw"]) == [248, 8, 237]
+    assert result["flagged"] == [[], [], [3]]
+    assert np.allclose(result["close_time"], FIRST_RISE + PERIOD * np.arange(1, 4), atol=0.1e-9)
+
+
+def test_every_flag_read_with_its_cycle(tmp_path):
+    path = tmp_path / "waves.txt"
+    synthetic_waves(path, [0.01, 0.02], [176, 64], [1, 1], raw=[0b10101011, 0b00111111], flags=[[4, 2], [6, 5, 1]])
+    columns = read_table(str(path), WAVE_COLUMNS + RAW_COLUMNS)
+    result = read_raw(columns, VDD, read_conversions(columns, VDD, 0, 2))
+    assert result["flagged"] == [[4, 2], [6, 5, 1]]
+
+
+@pytest.mark.parametrize(
+    "codes, ovr, raw, flags",
+    [
+        ([176], [1], [0b10110111], [[2]]),
+        ([176], [0], [0b10110111], [[4]]),
+        ([183], [1], [0b10110111], [[]]),
+    ],
+)
+def test_dout_other_than_the_correction_fails(tmp_path, codes, ovr, raw, flags):
+    path = tmp_path / "waves.txt"
+    synthetic_waves(path, [0.01], codes, ovr, raw=raw, flags=flags)
+    columns = read_table(str(path), WAVE_COLUMNS + RAW_COLUMNS)
+    with pytest.raises(MeasurementError, match="is not the correction"):
+        read_raw(columns, VDD, read_conversions(columns, VDD, 0, 1))
+
+
+def test_missing_flag_column_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    synthetic_waves(path, [0.01], [131], [0], columns=[name for name in WAVE_COLUMNS + RAW_COLUMNS if name != FLAG_COLUMNS[3]])
+    with pytest.raises(MeasurementError, match=re.escape("missing columns v(xadc.f4)")):
+        read_table(str(path), WAVE_COLUMNS + RAW_COLUMNS)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from sar8meas import LSB, MeasurementError
-from sar8meas.timing import FIT_MAGNITUDES, delay_after, fit_regeneration, margins
+from sar8meas.timing import FIT_MAGNITUDES, cycle_edges, fit_regeneration, flag_margins
 
 INPUTS = np.array([sign * magnitude for magnitude in FIT_MAGNITUDES for sign in (1, -1)])
 
@@ -85,44 +85,90 @@ def test_fit_refuses_speed_up():
         fit_regeneration(INPUTS, 2 * 5e-10 - decisions(5e-10, 27e-12, 0.0))
 
 
-def test_margins_known_answer():
-    print("timing: margins and metastability range of known delays")
+def test_flag_margins_known_answer():
+    print("timing: margins to the flag edge and metastable ranges of known times")
     tau = 25e-12
-    intercept = 1e-9 + tau * math.log(1e-6)
-    figures = margins(750e-12, 1.2e-9, 500e-12, 1e-9, intercept, tau, spread=20e-12)
-    assert figures["margin_low_ps"] == pytest.approx(230.0)
-    assert figures["margin_high_ps"] == pytest.approx(230.0)
-    assert figures["margin_tau"] == pytest.approx(230.0 / 25.0)
-    # The nominal timer comes 200 ps (8 tau) after the 1 uV decision.
+    flag_intercept = 1e-9 + tau * math.log(1e-6)
+    figures = flag_margins(740e-12, 760e-12, 1.2e-9, 500e-12, flag_intercept, tau, spread=20e-12)
+    assert figures["margin_low_ps"] == pytest.approx(220.0)
+    assert figures["margin_high_ps"] == pytest.approx(220.0)
+    assert figures["margin_tau"] == pytest.approx(220.0 / 25.0)
+    # The nominal timer comes 200 ps (8 tau) after the flag edge of 1 uV.
     assert figures["metastable_lsb"] == pytest.approx(1e-6 * math.exp(-8.0) / LSB, rel=1e-9)
+    # The shortest, 20 ps earlier for mismatch, comes 280 ps (11.2 tau) before it.
+    assert figures["metastable_00_lsb"] == pytest.approx(1e-6 * math.exp(11.2) / LSB, rel=1e-9)
 
 
-@pytest.mark.parametrize("timer, smaller", [(650e-12, "margin_low_ps"), (850e-12, "margin_high_ps")])
-def test_margins_pick_smaller_side(timer, smaller):
-    print(f"timing: a timer at {timer * 1e12:.0f} ps is limited by {smaller}")
+@pytest.mark.parametrize("early, late, smaller", [(640e-12, 660e-12, "margin_low_ps"),
+                                                  (840e-12, 860e-12, "margin_high_ps")])
+def test_flag_margins_pick_smaller_side(early, late, smaller):
+    print(f"timing: a timer from {early * 1e12:.0f} to {late * 1e12:.0f} ps is limited by {smaller}")
     tau = 25e-12
-    figures = margins(timer, 1.2e-9, 500e-12, 1e-9, 0.0, tau)
+    flag_intercept = 1e-9 + tau * math.log(1e-6)
+    figures = flag_margins(early, late, 1.2e-9, 500e-12, flag_intercept, tau)
     assert figures["margin_tau"] * tau * 1e12 == pytest.approx(figures[smaller])
     assert figures["margin_low_ps"] != pytest.approx(figures["margin_high_ps"])
 
 
-def ramp(start, rise):
-    """Return a time axis and a 0 to 1.8 V step that crosses 0.9 V at the given time."""
-    time = np.linspace(0, 10e-9, 10001)
-    return time, np.clip((time - start) / rise + 0.5, 0, 1) * 1.8
+def test_flag_margins_take_early_and_late_sides():
+    print("timing: the early timer sets the low margin and the late one the high margin")
+    tau = 25e-12
+    flag_intercept = 1e-9 + tau * math.log(1e-6)
+    figures = flag_margins(700e-12, 780e-12, 1.2e-9, 500e-12, flag_intercept, tau)
+    assert figures["margin_low_ps"] == pytest.approx(200.0)
+    assert figures["margin_high_ps"] == pytest.approx(220.0)
+    swapped = flag_margins(780e-12, 700e-12, 1.2e-9, 500e-12, flag_intercept, tau)
+    assert swapped["margin_low_ps"] == pytest.approx(280.0)
 
 
-def test_delay_after_known_answer():
-    print("timing: a 700 ps delay between two edges after 3.5 ns")
-    time, clock = ramp(4e-9, 50e-12)
-    _, output = ramp(4.7e-9, 80e-12)
-    assert delay_after(time, clock, output, 0.9, 3.5e-9) == pytest.approx(700e-12, abs=1e-13)
+def pulse_train(edges, rise=40e-12):
+    """Return a time axis and a 0 to 1.8 V wave that crosses 0.9 V at each given edge, rising first."""
+    time = np.linspace(0, 10e-9, 20001)
+    wave = np.zeros_like(time)
+    for index, edge in enumerate(edges):
+        step = np.clip((time - edge) / rise + 0.5, 0, 1)
+        wave = wave + step if index % 2 == 0 else wave - step
+    return time, wave * 1.8
 
 
-def test_delay_after_missing_edge():
-    print("timing: an output that never rises fails")
-    time, clock = ramp(4e-9, 50e-12)
-    with pytest.raises(MeasurementError):
-        delay_after(time, clock, np.zeros_like(time), 0.9, 3.5e-9)
-    with pytest.raises(MeasurementError):
-        delay_after(time, np.zeros_like(time), clock, 0.9, 3.5e-9)
+def test_cycle_edges_known_answer():
+    print("timing: edges of the second CKC pulse of a loop")
+    time, ckc = pulse_train([1e-9, 1.8e-9, 2.7e-9, 3.6e-9, 4.5e-9])
+    _, valid = pulse_train([1.6e-9, 2.0e-9, 3.45e-9, 3.9e-9])
+    _, tout = pulse_train([3.3e-9, 3.7e-9])
+    edges = cycle_edges(time, ckc, valid, tout, 0.9, 1)
+    assert edges["ckc_rise"] == pytest.approx(2.7e-9, abs=1e-13)
+    assert edges["ckc_fall"] == pytest.approx(3.6e-9, abs=1e-13)
+    assert edges["valid"] == pytest.approx(3.45e-9, abs=1e-13)
+    assert edges["valid_fall"] == pytest.approx(3.9e-9, abs=1e-13)
+    assert edges["tout"] == pytest.approx(3.3e-9, abs=1e-13)
+    first = cycle_edges(time, ckc, valid, tout, 0.9, 0)
+    assert first["valid"] == pytest.approx(1.6e-9, abs=1e-13)
+    assert first["tout"] is None
+
+
+def test_cycle_edges_tout_after_ckc_fall_is_none():
+    print("timing: a TOUT that rises after CKC fell is not the cycle's")
+    time, ckc = pulse_train([1e-9, 1.8e-9])
+    _, valid = pulse_train([1.6e-9, 2.0e-9])
+    _, tout = pulse_train([1.9e-9, 2.1e-9])
+    edges = cycle_edges(time, ckc, valid, tout, 0.9, 0)
+    assert edges["tout"] is None
+    assert edges["ckc_fall"] == pytest.approx(1.8e-9, abs=1e-13)
+
+
+def test_cycle_edges_held_pulse():
+    print("timing: a CKC pulse that never ends has no fall and keeps its TOUT")
+    time, ckc = pulse_train([1e-9, 1.8e-9, 2.7e-9])
+    _, valid = pulse_train([1.6e-9, 2.0e-9])
+    _, tout = pulse_train([3.5e-9])
+    edges = cycle_edges(time, ckc, valid, tout, 0.9, 1)
+    assert edges["ckc_fall"] is None and edges["valid"] is None
+    assert edges["tout"] == pytest.approx(3.5e-9, abs=1e-13)
+
+
+def test_cycle_edges_missing_pulse():
+    print("timing: a loop with one CKC pulse has no second")
+    time, ckc = pulse_train([1e-9, 1.8e-9])
+    with pytest.raises(MeasurementError, match="no pulse 1"):
+        cycle_edges(time, ckc, ckc, ckc, 0.9, 1)

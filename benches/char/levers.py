@@ -1,7 +1,7 @@
 """sar8 speed levers against a short-step reference."""
 
-# You run this by hand on the deck that `signoff sim signoff/sar8.toml convert --corner C`
-# writes (run.sp, with its cells.spice and back end beside it). It cuts the deck to its first
+# You run this by hand on the TSEL 10 deck that `signoff sim signoff/sar8.toml convert --corner C`
+# writes (tsel10/convert.sp in the run folder). It cuts the deck to its first
 # six conversions, runs each variant below on one thread side by side, and compares each with
 # the reference, which holds every step to 5 ps.
 
@@ -61,6 +61,9 @@ def run(folder, name, text):
     """Run one variant in its own folder beside the deck, and return its folder."""
     path = os.path.join(folder, name)
     os.makedirs(path, exist_ok=True)
+
+    # The deck names the back end relative to its own folder, one level up from the variant's
+    text = re.sub(r'sim_args=\["(?!/)([^"]*)"\]', r'sim_args=["../\1"]', text)
     for entry in os.listdir(folder):
         if entry == "cells.spice" or entry.startswith("cosim"):
             target = os.path.join(path, entry)
@@ -75,7 +78,7 @@ def run(folder, name, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("deck", help="run.sp of a signoff convert run")
+    parser.add_argument("deck", help="tsel10/convert.sp of a signoff convert run")
     parser.add_argument("--tau", type=float, required=True, help="regeneration constant at the corner, in s")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--compare", action="store_true", help="compare the variants' earlier runs only")

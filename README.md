@@ -104,7 +104,7 @@ kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/cha
 | sar_cdac | cells/sar_cdac.sch | One side: 128 cap_mim_m3_1 units of 2 um x 2 um in groups of 64 to 1 plus a dummy, bottom-plate switches and drivers |
 | sar_comparator | cells/sar_comparator.sch, layout/sar_comparator.tcl | StrongARM with LVT cross-coupled pairs and every internal node reset (the tail too), NOR SR latch, VALID from the StrongARM outputs; drawn with a common-centroid input pair (two rows, BBAA over AABB, with dummies) and a mirror-symmetric core |
 | sar_clkgen | cells/sar_clkgen.sch, layout/sar_clkgen.tcl | Self-timed loop: CKC, one-hot state stepped when VALID falls, settling delay, DONE, RSTL; drawn in three rows, the nine state stages from one procedure |
-| sar_timer | cells/sar_timer.sch, layout/sar_timer.tcl | Current-starved ramp started by CKC: an nfet_01v8 gate as the ramp capacitor and short-channel LVT starving devices, TSEL-weighted and driven to the rails, so that the delay follows the comparator's decision time; drawn with the four starving devices side by side beside the ramp capacitor |
+| sar_timer | cells/sar_timer.sch, layout/sar_timer.tcl | Current-starved ramp started by CKC: an nfet_01v8 gate as the ramp capacitor and LVT starving devices, TSEL-weighted and driven to the rails, with every NMOS of its logic LVT, so that the delay follows the comparator's decision time; the TSEL 00 and 01 devices are longer (1 um and 0.3 um), which places TSEL 00 between the flag edges of a half-LSB and a 1 uV decision; drawn with the four starving devices side by side beside the ramp capacitor |
 | sar_bitlatch | cells/sar_bitlatch.sch | Transparent decision latch and loaded latch, driving the 3-level switch controls |
 | sar_flaglatch | cells/sar_flaglatch.sch, layout/sar_flaglatch.tcl | NAND3 of TOUT, CKC and S<k> into a set-reset latch; drawn |
 | sar8 | spice/sar8.spice | The level above: wiring, estimated wire loads, and the back end through d_cosim |
@@ -114,18 +114,18 @@ kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/cha
 
 | Bench | File | What it runs | Core-minutes at tt and at the slowest corner (run U) |
 |---|---|---|---|
-| convert | benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, TSEL 10 | 7.7 at tt, 9.6 at slow |
+| convert | benches/convert.py, benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, converted at TSEL 10 and at TSEL 00 in two runs side by side; each conversion's code, raw code and flagged cycles, and the largest distance of a TSEL 00 code from its TSEL 10 code | 7.7 at tt, 9.6 at slow |
 | startup | benches/startup.py | Four runs of three conversions after three reset reads once RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N; two decks at a time | 11.1 at tt, 12.2 at slow |
 | sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows, run as four chunks side by side; SNDR, the ideal quantizer's SNDR, power and flagged fraction | 31.3 at tt, 42.0 at slow |
 | sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | 32.5 at tt, 38.9 at slow |
-| timer_margin | benches/timer_margin.py | The comparator deciding eight inputs of 0.2 to 3.2 mV of both signs after a decision of the other sign, 1 LSB and 64 LSB, and the timer at its four settings on the same CKC; a fit of t = a - tau ln|v - threshold|, with the threshold between the inputs decided each way, gives the decision at 1 uV from the threshold; 12 seeded mismatch copies of each cell give the 3 sigma spread taken off both margins | 2.3 at tt, 2.1 at slow, 2.2 at slow and 125 C |
+| timer_margin | benches/timer_margin.py | Loops of the comparator and clock generator, whose CKC drives the comparator, the timer and seven flag latches: 1 LSB and 64 LSB at TSEL 00, and eight inputs of 0.2 to 3.2 mV of both signs for a fit of t = a - tau ln|v - threshold|, all read in cycle 6; held loops whose VALID rises in cycle 7 only, which time TSEL 00 and 10 after the loop's own precharge; a bisection of the flag latch's shortest setting overlap. Every margin and metastable range is taken against the flag edge, CKC fall less that overlap, and 12 seeded mismatch samples of the decision with its CKC fall, of the timer and of the flag latch give the 3 sigma spread taken off | 2.3 at tt, 2.1 at slow, 2.2 at slow and 125 C |
 | offset | benches/offset.sp | Comparator with both CDAC sides as its load, ten halvings of a 20 mV range onto a 19.5 uV grid, with the range moved by its width when the threshold lies beyond it; 30 mismatch samples at tt | 11.5 for the 30 samples |
 | cdac | benches/cdac.sp | Both CDAC sides, each group switched from VREFP to VREFN in turn, the charge summed over the time points, DNL from the weights; 30 mismatch samples at tt | 0.8 for the 30 samples |
 | closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 1.2 at tt, 1.1 at slow, 0.9 at fast and -40 C |
 | reset | tb/sar8_backend_reset_tb.sv | Icarus reset test of the back end: power-up in reset, release with CLK parked, reset while running, release next to an edge; DOUT and OVR are watched for X or Z at every change from the first assertion of reset | seconds |
 | comparator_cell | benches/comparator_cell.sp (signoff/sar_comparator.toml) | The drawn comparator alone deciding +-1 LSB and +-1 mV, each after a large decision of the other sign | 0.5 at tt, 0.4 at slow, 0.3 at slow and 125 C |
-| clkgen_cell | benches/clkgen_cell.sp (signoff/sar_clkgen.toml) | The drawn clock generator at 16 MS/s with a stand-in comparator as slow as the shortest timer allows: eight CKC pulses, DONE before CLK rises, no CKC after DONE | 2.1 at tt, 2.1 at slow |
-| timer_cell | benches/timer_cell.sp (signoff/sar_timer.toml) | The drawn timer at its four TSEL settings after the shortest precharge, loaded by seven flag latches | 0.2 at tt, 0.1 at slow |
+| clkgen_cell | benches/clkgen_cell.sp (signoff/sar_clkgen.toml) | The drawn clock generator at 16 MS/s with a stand-in comparator that decides when a drawn timer at TSEL 10 fires, later than any unflagged decision: eight CKC pulses, DONE before CLK rises, no CKC after DONE, TOUT over CKC for at least 78.5 ps | 2.1 at tt, 2.1 at slow |
+| timer_cell | benches/timer_cell.sp (signoff/sar_timer.toml) | The drawn timer at its four TSEL settings after a 0.9 ns precharge, each within 1% of its delay after a 6 ns one, loaded by seven flag latches | 0.2 at tt, 0.1 at slow |
 | flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | 0.5 at tt, 0.4 at slow |
 | nearthr | benches/nearthr.py (benches/longer/sar8_nearthr.toml, outside CI) | TSEL 00: searches onto the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6 and by the decision time's distance to the threshold; TSEL 10: onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | 140 at tt (run M, wall minutes) |
 

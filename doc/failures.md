@@ -131,3 +131,19 @@ The sine benches read each CLK fall from a table linearized onto a 0.5 ns grid, 
 ## Sine records over their CPU budget
 
 In the clean-clone sign-off (run R in the README) the 16 MS/s sine bench took 107.8 core-minutes for its three corners against the plan's 95, and the 24 MS/s bench 105.7 against 65. With free cores the same chunked decks took about a quarter less (16 MS/s: 22.5, 33.1 and about 26.5 core-minutes at tt, slow and fast, 82 in all; 24 MS/s: 25.8, 34.9 and 21.8, 82.5 in all, in development runs by hand). Attempts: device bypass and a 2 ns step limit; the noise through B sources, which set no breakpoints; the record in four chunks with the sample instants and noise draws of the long record, which took the 16 MS/s bench from about 175 core-minutes to 82 with free cores and cost about 2% over the single record. The step guard's 35 ps toggles, which the time step needs at fast, added 15 to 22% to it. In a chunk about two thirds of the time points lie inside the comparator's decisions, 16% between them while the CDAC settles, and 11% in the warm-up and the read-out window. Three chunks instead of four and a record that stops after its last read would each save about 5%. The next step is the device count: the bit latches and their switch drivers hold half of the converter's MOS.
+
+## Timer margin taken against VALID
+
+The timer margin bench timed the shortest timer against VALID, on a comparator driven by a source. A flag sets while TOUT, CKC and S<k> overlap for the flag latch's shortest setting pulse, and CKC falls 126 to 230 ps after VALID, so the bench credited the low margin with about 3 tau that did not exist. The bench now runs the comparator, clock generator, timer and seven flag latches in one loop, takes every margin against the flag edge (CKC fall less the shortest setting overlap, which it bisects on the flag latch at the same corner), and takes the mismatch of all four cells off. On the old timer the loop gave 3.1 tau to a flag for a 64 LSB decision at tt before mismatch, where the old bench had printed 5.3 tau after it, and the metastable range at TSEL 00 read 7.8 LSB.
+
+## Shortest timer corrected settled codes
+
+At TSEL 00 the convert bench flagged all 17 code centres, in cycles 3 to 7, and read codes up to 8 LSB from the TSEL 10 codes at tt, 4 at slow and 13 at fast, though every raw bit was right. The shortest timer fired 782 ps after CKC at tt, before the flag edge of any decision slower than a residue of a few LSB, so the back end replaced settled bits with the trial code of the first flagged cycle. Narrowing the TSEL 00 starving device to 0.42 um moved the timer to 855 ps, still short of the 910 ps that a metastable range of half an LSB needs after mismatch, and the timer's ratio between the slow and fast corners (1.89) was wider than the flag edge's (1.70), so no single delay fitted tt, slow and fast. Every NMOS of the timer's logic is now LVT, which narrows that ratio to 1.78, and the ENB and ENC starving devices are 0.3 um and 1 um long. The loop then gives 4.89, 3.64 and 5.70 tau and metastable ranges of 0.28, 0.21 and 0.25 LSB at tt, slow and fast on the drawn timer.
+
+## Shortest timer against the flag edge at the crossed temperatures
+
+The shortest timer slows with temperature more than the comparator's decision does. At ss and 1.62 V it fires 1448 ps after CKC at 125 C, where the flag edge of a 1 uV decision comes at 1542 ps, so the margin is 0.64 tau where 3 are needed. At ff and 1.98 V it fires 638 ps after CKC at -40 C, before the flag edge of a 4.9 LSB decision, where the metastable range may be half an LSB. From -40 C to 125 C the timer gets 7% slower at ss and 1.62 V and 19% slower at ff and 1.98 V, while the window of delays that meets both limits gets 3% faster and 8% slower there. Attempts, from the timer cell bench at each corner on variants of the extracted netlist, each scaled to its best delay against the windows of tt, slow, fast and both crossed cases from the loop bench, with the loop's delay taken as 1.5% above the cell bench's: the LVT logic that is signed off (misses a window by about 65 ps); an SVT threshold inverter and foot switch (69 ps); SVT starving devices, with and without the SVT threshold (74 to 83 ps); a ramp threshold led by its PMOS, which sets the ramp's swing by the PMOS threshold as the comparator's integration does (69 to 92 ps); and the timer before this change (49 ps, and it misses tt, slow and fast by its own delay). Each change that lowers the timer's temperature coefficient widens its spread between the slow and fast corners, since both follow the devices' threshold. Both cases stay open in signoff/pending, as the rows timer_margin_slow_hot and timer_metastable_range_shortest_fast_cold. The next step is a starving bias that follows the comparator's integrating current, which changes the plan's rail-driven starving devices.
+
+## Mismatch samples of two decks drew the same values
+
+A first cut of the loop bench split its twelve mismatch samples between two decks and gave each deck a seed of its own. The header of every run already sets a seed, and ngspice keeps the first one it reads, so both decks drew the same six samples twice. Each kind of sample now has one deck with all twelve.
