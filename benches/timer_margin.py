@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -50,7 +51,7 @@ HOLD_TRAN = "5p 8.5n"
 MISMATCH_TRAN = "5p 4n"
 
 HEAD = """* sar8 timer margin loops
-.include {header}
+{seed}.include {header}
 .include {netlist}
 
 * supply
@@ -164,12 +165,16 @@ ctck{index} tck{index} 0 50f
 ctout{index} tout{index} 0 25f
 """
 
-# The run's header sets the seed, and ngspice keeps the first seed it reads, so every deck of a
-# run draws the same sequence. Each kind of sample therefore has a deck of its own.
+# ngspice keeps the first seed that it reads, so a deck of samples sets its own ahead of the
+# run's header, from the header's seed, and no two decks of a run draw the same values.
 MISMATCH = """
-* mismatch draws, from the run's fixed seed
+* mismatch draws
 .param MC_MM_SWITCH=1
 """
+SEED_LINE = "* seed of this deck\n.option seed={seed}\n"
+
+# Decision samples in each deck, since every sample holds about 300 MOS
+DECISIONS_PER_DECK = 6
 
 
 def say(text):
@@ -189,7 +194,7 @@ def loop_deck(header, netlist, loops, tran=LOOP_TRAN, table="loops.txt"):
     fit loop, which has none), and for a held loop the time for which the stand-in VALID is
     high, else None.
     """
-    parts = [HEAD.format(header=header, netlist=netlist)]
+    parts = [HEAD.format(header=header, netlist=netlist, seed="")]
     saved = []
     for index, (volts, setting, held) in enumerate(loops):
         if held is None:
@@ -243,13 +248,25 @@ def read_loops(path, vdd, settings):
     return loops
 
 
-def sample_deck(header, netlist, kind):
-    """Return the deck of mismatch samples of one kind: decision (with its CKC fall) or timer."""
-    parts = [HEAD.format(header=header, netlist=netlist), MISMATCH]
+def header_seed(header):
+    """Return the seed that the run's model header sets."""
+    try:
+        text = open(header).read()
+    except OSError as error:
+        raise MeasurementError(f"{header}: {error}") from None
+    found = re.findall(r"^\.option\s+seed\s*=\s*(\d+)", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise MeasurementError(f"{header}: the run's header sets no seed")
+    return int(found[0])
+
+
+def sample_deck(header, netlist, kind, seed, count, table):
+    """Return a deck of count mismatch samples of one kind, decision (with its CKC fall) or timer."""
+    parts = [HEAD.format(header=header, netlist=netlist, seed=SEED_LINE.format(seed=seed)), MISMATCH]
     if kind == "timer":
         parts.append("\n* CKC of the timer samples, rising as the clock generator's CKCB falls\n"
                      "vtckb tckb 0 pwl(0 {vdd} 1n {vdd} 1.08n 0)\n")
-    for index in range(SAMPLES):
+    for index in range(count):
         if kind == "decision":
             inputs = DECIDED.format(index=index, half=LARGE_INPUT / 2, minus=-LARGE_INPUT / 2)
             parts.append(LOOP.format(index=index, about="64 LSB sample", inputs=inputs, comparator_valid=f"valid{index}"))
@@ -257,18 +274,18 @@ def sample_deck(header, netlist, kind):
         else:
             parts.append(TIMER_SAMPLE.format(index=index))
     nodes = ("ckc", "valid", "dp") if kind == "decision" else ("tck", "tout")
-    saved = " ".join(f"v({node}{k})" for k in range(SAMPLES) for node in nodes)
-    parts.append(TAIL.format(saved=saved, options=LOOSE, tran=MISMATCH_TRAN, table=f"{kind}s.txt"))
+    saved = " ".join(f"v({node}{k})" for k in range(count) for node in nodes)
+    parts.append(TAIL.format(saved=saved, options=LOOSE, tran=MISMATCH_TRAN, table=table))
     return "".join(parts)
 
 
-def read_samples(path, vdd, kind):
+def read_samples(path, vdd, kind, count):
     """Return the CKC fall after CKC rise of each decision sample, or each timer sample's delay."""
     nodes = ("ckc", "valid", "dp") if kind == "decision" else ("tck", "tout")
-    table = read_table(path, [f"v({node}{k})" for k in range(SAMPLES) for node in nodes])
+    table = read_table(path, [f"v({node}{k})" for k in range(count) for node in nodes])
     time, half = table["time"], vdd / 2
     times = []
-    for k in range(SAMPLES):
+    for k in range(count):
         if kind == "decision":
             cycle = cycle_edges(time, table[f"v(ckc{k})"], table[f"v(valid{k})"], table[f"v(ckc{k})"], half, 0)
             if cycle["ckc_fall"] is None or sample_at(time, table[f"v(dp{k})"], cycle["ckc_fall"]) < half:
@@ -282,15 +299,16 @@ def read_samples(path, vdd, kind):
     return times
 
 
-def pulse_deck(header, netlist, overlaps, mismatch):
+def pulse_deck(header, netlist, overlaps, seed=None):
     """Return a deck of flag latches, each driven as the flag latch bench drives its latch.
 
     Each latch sees its own overlap of TOUT with CKC. The other six latches of the converter
     are a lumped load here: 8 fF on TOUT and CKC, 2 fF on RSTL.
     """
-    parts = [f"* sar8 flag latch setting overlap\n.include {header}\n.include {netlist}\n",
+    seed_line = "" if seed is None else SEED_LINE.format(seed=seed)
+    parts = [f"* sar8 flag latch setting overlap\n{seed_line}.include {header}\n.include {netlist}\n",
              "vsup vdd 0 {vdd}\n"]
-    if mismatch:
+    if seed is not None:
         parts.append(MISMATCH)
     for index, overlap in enumerate(overlaps):
         parts.append(f"""
@@ -310,7 +328,7 @@ cckc{index} ckc{index} 0 28f
 crstl{index} rstl{index} 0 22f
 """)
     saved = " ".join(f"v(tout{k}) v(ckc{k}) v(f{k})" for k in range(len(overlaps)))
-    parts.append(TAIL.format(saved=saved, options=LOOSE if mismatch else TIGHT, tran="1p 6.5n 0 5p",
+    parts.append(TAIL.format(saved=saved, options=TIGHT if seed is None else LOOSE, tran="1p 6.5n 0 5p",
                              table="pulses.txt"))
     return "".join(parts)
 
@@ -330,14 +348,17 @@ def read_pulses(path, vdd, count):
     return results
 
 
-def shortest_pulses(folder, header, netlist, vdd, count, mismatch):
-    """Bisect the shortest setting overlap of count latches, and return it at the pins of each."""
+def shortest_pulses(folder, header, netlist, vdd, count, seed=None):
+    """Bisect the shortest setting overlap of count latches, and return it at the pins of each.
+
+    With a seed the latches are mismatch samples, which every step of the bisection draws alike.
+    """
     low = np.full(count, PULSE_RANGE[0])
     high = np.full(count, PULSE_RANGE[1])
     shortest = np.full(count, np.nan)
     for step, probe in enumerate([high, low] + [None] * PULSE_STEPS):
         overlaps = (low + high) / 2 if probe is None else probe
-        run_deck(folder, "pulses", pulse_deck(header, netlist, overlaps, mismatch), DEFINES)
+        run_deck(folder, "pulses", pulse_deck(header, netlist, overlaps, seed), DEFINES)
         results = read_pulses(os.path.join(folder, "pulses.txt"), vdd, count)
         pins = np.array([pin for pin, _ in results])
         is_set = np.array([flag for _, flag in results])
@@ -363,7 +384,7 @@ def spread_of(values):
 class Bench:
     """The decks of one corner, run one after another.
 
-    The kit's models take about 1 MB a MOS in ngspice, so no deck holds more than about 3,600
+    The kit's models take about 1 MB a MOS in ngspice, so no deck holds more than about 2,400
     MOS, and the bench never runs two at once.
     """
 
@@ -379,12 +400,13 @@ class Bench:
         path = self.run(name, loop_deck(self.header, self.netlist, loops, tran=tran, table=name + ".txt"))
         return read_loops(path, self.vdd, [setting for _, setting, _ in loops])
 
-    def mismatch(self, kind):
-        return read_samples(self.run(kind + "s", sample_deck(self.header, self.netlist, kind)), self.vdd, kind)
+    def mismatch(self, kind, name, seed, count):
+        path = self.run(name, sample_deck(self.header, self.netlist, kind, seed, count, name + ".txt"))
+        return read_samples(path, self.vdd, kind, count)
 
-    def pulses(self, mismatch):
-        folder = os.path.join(self.folder, "pulses_mismatch" if mismatch else "pulses")
-        return shortest_pulses(folder, self.header, self.netlist, self.vdd, SAMPLES if mismatch else 1, mismatch)
+    def pulses(self, seed=None):
+        folder = os.path.join(self.folder, "pulses" if seed is None else "pulses_mismatch")
+        return shortest_pulses(folder, self.header, self.netlist, self.vdd, 1 if seed is None else SAMPLES, seed)
 
 
 def timer_delays(held):
@@ -472,13 +494,17 @@ def main():
         held = bench.loops([(LARGE_INPUT, setting, valid_high) for setting in SETTINGS], "held", HOLD_TRAN)
         say(f"{len(FIT)} loops deciding 0.2 to 3.2 mV each way")
         fit = bench.loops([(volts, None, None) for volts in FIT], "fit")
-        say(f"{SAMPLES} mismatch samples of a 64 LSB decision")
-        falls = bench.mismatch("decision")
-        say(f"{SAMPLES} mismatch samples of the shortest timer")
-        samples = (falls, bench.mismatch("timer"))
-        say(f"shortest setting overlap of one flag latch and of {SAMPLES} mismatch samples")
-        pulse = bench.pulses(False)[0]
-        pulse_spread = bench.pulses(True)
+        seed = header_seed(bench.header)
+        falls = []
+        for part in range(SAMPLES // DECISIONS_PER_DECK):
+            say(f"{DECISIONS_PER_DECK} mismatch samples of a 64 LSB decision, seed {seed + 1 + part}")
+            falls += bench.mismatch("decision", f"decisions{part}", seed + 1 + part, DECISIONS_PER_DECK)
+        timer_seed = seed + 1 + SAMPLES // DECISIONS_PER_DECK
+        say(f"{SAMPLES} mismatch samples of the shortest timer, seed {timer_seed}")
+        samples = (falls, bench.mismatch("timer", "timers", timer_seed, SAMPLES))
+        say(f"shortest setting overlap of one flag latch and of {SAMPLES} mismatch samples, seed {timer_seed + 1}")
+        pulse = bench.pulses()[0]
+        pulse_spread = bench.pulses(timer_seed + 1)
         figures = measure(fit + timed, held, samples, pulse, pulse_spread)
     except MeasurementError as error:
         print(f"timer_margin: {error}", file=sys.stderr)

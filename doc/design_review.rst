@@ -304,8 +304,8 @@ and the changed plan was reviewed after it. No limit was eased.
        cells. Every NMOS of the timer's logic is LVT and the TSEL 00 and 01 starving
        devices are longer, so that TSEL 00 sits in its window at tt, slow and fast. Open:
        the timer slows with temperature more than the comparator, so at ss, 1.62 V and
-       125 C it is 0.64 tau from a flag on a 1 uV decision, and at ff, 1.98 V and -40 C
-       its metastable range is 4.9 LSB (signoff/pending, and the design failures note
+       125 C it is 0.66 tau from a flag on a 1 uV decision, and at ff, 1.98 V and -40 C
+       its metastable range is 4.7 LSB (signoff/pending, and the design failures note
        "Shortest timer against the flag edge at the crossed temperatures").
      - timer_margin with the rows timer_margin, timer_metastable_range_shortest,
        timer_metastable_range, timer_margin_slow_hot and

@@ -133,3 +133,16 @@ def test_pulses_missing_or_garbled_fail():
         module.read_pulses(os.path.join(CASES, "no_such_table.txt"), 1.8, 2)
     with pytest.raises(MeasurementError):
         module.read_pulses(os.path.join(CASES, "timer_margin_pulses_garbled.txt"), 1.8, 2)
+
+
+def test_header_seed_known_and_missing(tmp_path):
+    print("timer_margin: the seed of a model header, and a header with none")
+    module = bench()
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n.option seed=17 \n.temp 27\n")
+    assert module.header_seed(str(header)) == 17
+    header.write_text("* tt\n.param vdd=1.8\n")
+    with pytest.raises(MeasurementError, match="no seed"):
+        module.header_seed(str(header))
+    with pytest.raises(MeasurementError):
+        module.header_seed(str(tmp_path / "missing.spice"))

@@ -19,8 +19,10 @@ Every figure below comes from the transistor netlists at the corners of the spec
 
 | Row | Limit | tt | slow | fast | Netlist | Run |
 |---|---|---|---|---|---|---|
-| function_tt, function: worst code error of 17 DC levels | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | R (P the same) |
-| flagged conversions of the 17 DC levels (no limit) | | 0 | 0 | 0 | drawn core extracted | R |
+| function_tt, function: worst code error of 17 DC levels at TSEL 10 | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | V (R the same) |
+| flagged conversions of the 17 DC levels at TSEL 10 (no limit) | | 0 | 0 | 0 | drawn core extracted | V |
+| function_tsel00: largest distance of a TSEL 00 code from its TSEL 10 code | 1 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | V |
+| flagged conversions of the 17 DC levels at TSEL 00 (no limit) | | 0 | 0 | 4, each corrected to 1 LSB above its TSEL 10 code or to it | drawn core extracted | V |
 | startup: wrong codes after four starts | 0 | 0 | 0 | 0 | drawn core extracted | R (P the same) |
 | near_threshold_bracket, near_threshold_flag, near_threshold_error | 1 uV, 0, 1 LSB | 0.89 uV, 0, 1 LSB, but a tighter repeat moved a decision (pending) | a tighter repeat moved a decision (pending) | not run | timer and flag latch extracted | M |
 | sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.09 dB | 47.92 dB | 48.37 dB | drawn core extracted | R |
@@ -28,9 +30,11 @@ Every figure below comes from the transistor netlists at the corners of the spec
 | power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 411.1 uW | 322.0 uW (no limit) | 645.3 uW (no limit) | drawn core extracted | R |
 | flagged fraction of the 64 sine conversions, 16 and 24 MS/s (no limit) | | 0 | 0 | 0 | drawn core extracted | R |
 | sndr_24msps (stretch) | 41 dB | 48.52 dB | 47.63 dB | 49.59 dB | drawn core extracted | R |
-| timer_margin: smaller margin of the shortest timer, 3 sigma mismatch taken off | 3 tau | 5.32 tau | 4.58 tau | 4.00 tau | comparator, timer, flag latch extracted | R (P the same) |
-| timer_metastable_range: at the nominal timer | 1/16 LSB | 5.3e-07 LSB | 2.9e-08 LSB | 3.0e-05 LSB | comparator, timer, flag latch extracted | R (P the same) |
-| timer_margin_slow_hot: timer_margin at ss, 1.62 V and 125 C | 3 tau | | 3.16 tau at 125 C | | comparator, timer, flag latch extracted | U |
+| timer_margin: smaller margin of the shortest timer to the flag edge of a 64 LSB and a 1 uV decision, 3 sigma mismatch of the four cells taken off | 3 tau | 4.96 tau | 3.90 tau | 5.66 tau | comparator, clock generator, timer, flag latch extracted | V |
+| timer_metastable_range_shortest: input whose flag edge comes with the shortest timer, 3 sigma early | 1/2 LSB | 0.26 LSB | 0.16 LSB | 0.26 LSB | comparator, clock generator, timer, flag latch extracted | V |
+| timer_metastable_range: input whose flag edge comes with the nominal timer | 1/16 LSB | 9.1e-05 LSB | 1.3e-05 LSB | 7.3e-04 LSB | comparator, clock generator, timer, flag latch extracted | V |
+| timer_margin_slow_hot: timer_margin at ss, 1.62 V and 125 C | 3 tau | | 0.66 tau at 125 C, missed (pending) | | comparator, clock generator, timer, flag latch extracted | V |
+| timer_metastable_range_shortest_fast_cold: at ff, 1.98 V and -40 C | 1/2 LSB | | | 4.7 LSB at -40 C, missed (pending) | comparator, clock generator, timer, flag latch extracted | V |
 | offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV (R, K and P), 3.22 mV (L) | | | R, K and P: comparator extracted, with the CDAC's schematic as its load, which is why signoff's table marks the run as schematic; L: comparator schematic, with the bisection of before run R, on the same 19.5 uV grid | R, L |
 | cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.040 LSB (0.045 in P) | | | schematic CDAC | R |
 | window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | clock generator, timer, flag latch extracted | R |
@@ -43,7 +47,7 @@ The drawn cells, each signed off in its own configuration with DRC in the kit's 
 |---|---|---|---|---|---|---|
 | sar_comparator | decision_1lsb: later of the +1 LSB and -1 LSB decisions | 1000 ps | 701 ps | 969 ps | 588 ps | 488 um2 |
 | sar_clkgen | last_cycle_margin: DONE to CLK rise with every decision as slow as the shortest timer | at least 0 | 27.1 ns (N, P) | 16.8 ns (N, P) | 31.4 ns (N, P) | 841 um2 |
-| sar_timer | delay_tsel10: CKC to TOUT at TSEL 10 | 780 to 3500 ps | 1145 ps | 1747 ps | 915 ps | 169 um2 |
+| sar_timer | delay_tsel10: CKC to TOUT at TSEL 10 | 780 to 3500 ps | 1105 ps (V) | 1647 ps (V) | 904 ps (V) | 176 um2 |
 | sar_flaglatch | shortest_pulse: shortest overlap that sets F | 100 ps | 52.6 ps | 70.6 ps | 44.0 ps | 30 um2 |
 | sar_flaglatch | shortest_pulse_slow_hot: the same at ss, 1.62 V and 125 C (run U) | 100 ps | | 78.5 ps at 125 C | | |
 
@@ -56,6 +60,7 @@ Runs:
 - U: a clean-clone run of `.ci/run` at commit 30b8da7 with an empty HOME, 38 minutes on 8 cores and 294.8 core-minutes of ngspice, exit 0, with 257 tests passed: signoff/sar8.toml ended SIGNOFF OPEN with only the rows of signoff/pending open, and the four drawn cells' configurations SIGNOFF PASS. Every figure of run R came out the same, and the rows of three crossed cases (doc/corners.md) were added. The commits after it change documents, comments, and the CPU watch's grouping of a row's own temperature apart from its corner, with `make test` passed on a fresh clone.
 - S: `python3 benches/char/levers.py` by hand at fast and slow on the convert deck that `signoff sim signoff/sar8.toml convert` writes, cut to six conversions, each variant on one core beside the reference with every step under 5 ps. The design failures note "Step guard longer than it claimed" gives its figures.
 - T: development runs of `signoff sim signoff/sar8.toml sine --corner C` and of `python3 benches/sine.py` with `--chunks 1` in a signoff environment, at tt and slow with the step guard of run R: the chunked and the single 64-point records gave the same 64 codes and SNDR at both corners (51.09 and 47.92 dB), in 22.5 against 22.0 core-minutes at tt.
+- V: development runs at commit 1efee10's netlists: `signoff sim signoff/sar8.toml timer_margin` (tt, slow, fast, slow at 125 C and fast at -40 C, 5 minutes on 5 cores, 19 core-minutes) and `signoff sim signoff/sar8.toml convert` (tt, slow and fast, 28 core-minutes), on 8 cores shared with other runs, and `signoff run signoff/sar_timer.toml`, which passed.
 - N: runs with the step guard at commit aa98c1c: `signoff sim signoff/sar8.toml BENCH --corner C -j 1` for startup and sine at each corner, and the convert deck of run K with the step guard included, run by hand with ngspice at each corner; one core a run, five to nine runs at a time on 8 cores; and `signoff run signoff/sar_clkgen.toml` with the bench of commit 6acdde3, where benches/clkgen_cell.sp took the reset times of the drawn comparator (570, 902 and 437 ps from CKC falling to VALID falling, against 534, 816 and 424 ps for its schematic), which passed.
 
 Every whole-converter bench now holds ngspice's time step under about 19 ps while the comparator decides (benches/stepguard.inc, run S). Without it ngspice stepped up to 200 ps through the comparator's regeneration, and the latch resolved either way: in run K the drawn core read code centres up to 6 LSB off at slow and 8 wrong codes after the starts, where it reads 0, 0 and 1 LSB at tt, slow and fast and no wrong code now (runs N and P). At fast and 16 MS/s, SNDR read 48.8 dB in run N and 48.5 dB in run P: the coupling run of P read the noise sources' gain 0.5 ns after their step instead of 2 ns, which changed the gain by 0.7% (1.0072e-3 against 1.0002e-3), scaled the injected noise by as much and moved a few decisions. The design failures note ("Code errors with the drawn core") gives the trace. The power figure leaves out the back end, which runs as logic through d_cosim and draws no current in ngspice; its share is to come from the flow's power report, which is not built yet. The drawn core draws 411 uW at tt against 336 uW on the schematics before the drawing. The sine SNDR at tt sits above the textbook 48.9 dB of an ideal quantizer at -1 dBFS, because a 64-point record of one phase is not noise-like: the ideal quantizer gives 48.47 dB on the same sample instants, and 47.9 to 51.3 dB over the phase. The model rows (rare events, model agreement), the logic bench and the back end's flow rows are not built yet, and stand in signoff/pending with the near-threshold rows. The crossed corners, which you run with `make corners` outside CI, are in doc/corners.md.

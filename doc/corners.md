@@ -16,9 +16,9 @@ Every block's shortest bench runs at each case. The bit latches have no bench of
 
 ## The run
 
-Every figure below is from one run of `CORNERS_PARALLEL=6 scripts/corners.sh` at commit 92209a0: 53 runs of one core each, six at a time on 8 cores, 25 minutes and 163 CPU minutes in all. The five start-up runs were added to the script after that commit and ran on its netlists and benches, five at a time, in 9 minutes and 57 CPU minutes (each start-up run holds two of its four starts side by side). The comparator, clock generator, timer and flag latch are simulated from their extracted layouts (capacitance only), the bootstrap switches, the CDAC and the bit latches from their schematics. The offset and CDAC runs draw the 30 samples of their rows with the sign-off's seeds. A figure meets its row when the table says met. The rows are those of signoff/sar8.toml and signoff/sar8.limits.toml for the converter's benches, and of signoff/sar_flaglatch.toml, sar_comparator.toml, sar_timer.toml and sar_clkgen.toml for the drawn cells.
+Every figure below, up to the section on the timer against the flag edge, is from one run of `CORNERS_PARALLEL=6 scripts/corners.sh` at commit 92209a0: 53 runs of one core each, six at a time on 8 cores, 25 minutes and 163 CPU minutes in all. The five start-up runs were added to the script after that commit and ran on its netlists and benches, five at a time, in 9 minutes and 57 CPU minutes (each start-up run holds two of its four starts side by side). The comparator, clock generator, timer and flag latch are simulated from their extracted layouts (capacitance only), the bootstrap switches, the CDAC and the bit latches from their schematics. The offset and CDAC runs draw the 30 samples of their rows with the sign-off's seeds. A figure meets its row when the table says met. The rows are those of signoff/sar8.toml and signoff/sar8.limits.toml for the converter's benches, and of signoff/sar_flaglatch.toml, sar_comparator.toml, sar_timer.toml and sar_clkgen.toml for the drawn cells.
 
-Nothing missed a row. The one failure was a bench's own: at case 1 the timer margin bench stopped before it had a figure, and it was mended (below).
+In that run nothing missed a row, and the one failure was a bench's own: at case 1 the timer margin bench stopped before it had a figure, and it was mended (below).
 
 ## Drawn cells
 
@@ -77,6 +77,25 @@ Case 1 gives the highest on-resistance and the largest settling error, 123 uV, u
 
 The design failures note has each of them with its runs. The three rows use the option `at` of a row on a locked corner, which can't move resistors and capacitors, so cases 4 and 5 have no rows.
 
+## The timer against the flag edge
+
+The timer margin bench above took its margins against VALID, which leaves out the clock generator's delay from VALID to CKC fall, and the timer was then moved and its logic made LVT (the design failures notes "Timer margin taken against VALID" and "Shortest timer corrected settled codes"). The blocks that this touches ran again at the five cases at commit 1efee10, with `CORNERS_PARALLEL=4 scripts/corners.sh` and the names of those 25 runs: 22 minutes on 8 cores shared with other runs. The timer margin bench now holds the loop of comparator, clock generator, timer and flag latches, convert converts at TSEL 10 and at TSEL 00, and the clock generator's stand-in comparator decides when a drawn timer at TSEL 10 fires.
+
+| Bench | Figure | Row | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|---|
+| timer_margin | margin_tau | timer_margin, at least 3 tau | 0.64 missed | 4.65 met | 5.11 met | 5.69 met | 3.65 met |
+| timer_margin | metastable_00_lsb | timer_metastable_range_shortest, at most 0.5 LSB | 0.0062 met | 4.89 missed | 0.28 met | 0.24 met | 0.21 met |
+| timer_margin | metastable_lsb | timer_metastable_range, at most 0.0625 LSB | 2.1e-6 met | 3.8e-3 met | 5.2e-4 met | 7.2e-4 met | 1.3e-5 met |
+| convert | max_error_lsb at TSEL 10 | function, at most 2 LSB | 0 met | 1 met | 1 met | 1 met | 2 met |
+| convert | tsel00_max_diff_lsb | function_tsel00, at most 1 LSB | 0 met | 4 missed | 0 met | 0 met | 0 met |
+| convert | flagged conversions at TSEL 00 | no limit | 0 | 17 | 0 | 1 | 1 |
+| timer_cell | delay_tsel10_ps | delay_tsel10, 780 to 3500 ps | 1709.0 met | 780.4 met | 1071.1 met | 903.9 met | 1646.7 met |
+| timer_cell | precharge_error_pct | the bench fails above 1% | 0.43 | 0.055 | 0.18 | 0.099 | 0.48 |
+| clkgen_cell | last_cycle_margin_ps | last_cycle_margin, at least 0 | 12777 met | 30079 met | 21678 met | 28929 met | 11992 met |
+| closewin | errors | window_close, 0 checks | 0 met | 0 met | 0 met | 0 met | 0 met |
+
+The timer slows with temperature more than the comparator's decision does. At case 1 it fires 1448 ps after CKC, 0.64 tau from a flag on a 1 uV decision, and at case 2 it fires 638 ps after CKC, before the flag edge of a 4.9 LSB decision, so TSEL 00 flagged all 17 levels there and corrected them up to 4 LSB from their TSEL 10 codes, though every raw bit was right. Cases 3 to 5 meet every row. The rows timer_margin_slow_hot and timer_metastable_range_shortest_fast_cold of signoff/sar8.toml hold cases 1 and 2 in the sign-off, and both stand in signoff/pending; the design failures note "Shortest timer against the flag edge at the crossed temperatures" gives the attempts. Case 2's convert figure at TSEL 00 is listed here and has no row of its own, since the same timer delay misses the metastable-range row at that case. TSEL 10 at case 2 lies 0.4 ps above the 780 ps of its row, where the old timer gave 800 ps, and the shortest of the last-cycle margins fell from 16.8 to 12.0 ns, since the stand-in now decides as late as TSEL 10 allows. Convert took 9 to 12 CPU minutes a run for both settings, timer_margin 4 to 7, clkgen_cell about 1.3.
+
 ## What was not run
 
-The longer whole-converter benches nearthr, sine and sine24 did not run at the crossed cases.
+The longer whole-converter benches nearthr, sine and sine24 did not run at the crossed cases. After the timer's change, the flag latch, comparator, offset, CDAC, bootstrap and start-up runs were not repeated, since none of them holds the timer (start-up does, but runs at TSEL 10, whose delay moved by 1 to 6%).

@@ -138,12 +138,12 @@ The timer margin bench timed the shortest timer against VALID, on a comparator d
 
 ## Shortest timer corrected settled codes
 
-At TSEL 00 the convert bench flagged all 17 code centres, in cycles 3 to 7, and read codes up to 8 LSB from the TSEL 10 codes at tt, 4 at slow and 13 at fast, though every raw bit was right. The shortest timer fired 782 ps after CKC at tt, before the flag edge of any decision slower than a residue of a few LSB, so the back end replaced settled bits with the trial code of the first flagged cycle. Narrowing the TSEL 00 starving device to 0.42 um moved the timer to 855 ps, still short of the 910 ps that a metastable range of half an LSB needs after mismatch, and the timer's ratio between the slow and fast corners (1.89) was wider than the flag edge's (1.70), so no single delay fitted tt, slow and fast. Every NMOS of the timer's logic is now LVT, which narrows that ratio to 1.78, and the ENB and ENC starving devices are 0.3 um and 1 um long. The loop then gives 4.89, 3.64 and 5.70 tau and metastable ranges of 0.28, 0.21 and 0.25 LSB at tt, slow and fast on the drawn timer.
+At TSEL 00 the convert bench flagged all 17 code centres, in cycles 3 to 7, and read codes up to 8 LSB from the TSEL 10 codes at tt, 4 at slow and 13 at fast, though every raw bit was right. The shortest timer fired 782 ps after CKC at tt, before the flag edge of any decision slower than a residue of a few LSB, so the back end replaced settled bits with the trial code of the first flagged cycle. Narrowing the TSEL 00 starving device to 0.42 um moved the timer to 855 ps, still short of the 910 ps that a metastable range of half an LSB needs after mismatch, and the timer's ratio between the slow and fast corners (1.89) was wider than the flag edge's (1.70), so no single delay fitted tt, slow and fast. Every NMOS of the timer's logic is now LVT, which narrows that ratio to 1.78, and the ENB and ENC starving devices are 0.3 um and 1 um long. The loop then gives 4.96, 3.90 and 5.66 tau and metastable ranges of 0.26, 0.16 and 0.26 LSB at tt, slow and fast on the drawn timer.
 
 ## Shortest timer against the flag edge at the crossed temperatures
 
-The shortest timer slows with temperature more than the comparator's decision does. At ss and 1.62 V it fires 1448 ps after CKC at 125 C, where the flag edge of a 1 uV decision comes at 1542 ps, so the margin is 0.64 tau where 3 are needed. At ff and 1.98 V it fires 638 ps after CKC at -40 C, before the flag edge of a 4.9 LSB decision, where the metastable range may be half an LSB. From -40 C to 125 C the timer gets 7% slower at ss and 1.62 V and 19% slower at ff and 1.98 V, while the window of delays that meets both limits gets 3% faster and 8% slower there. Attempts, from the timer cell bench at each corner on variants of the extracted netlist, each scaled to its best delay against the windows of tt, slow, fast and both crossed cases from the loop bench, with the loop's delay taken as 1.5% above the cell bench's: the LVT logic that is signed off (misses a window by about 65 ps); an SVT threshold inverter and foot switch (69 ps); SVT starving devices, with and without the SVT threshold (74 to 83 ps); a ramp threshold led by its PMOS, which sets the ramp's swing by the PMOS threshold as the comparator's integration does (69 to 92 ps); and the timer before this change (49 ps, and it misses tt, slow and fast by its own delay). Each change that lowers the timer's temperature coefficient widens its spread between the slow and fast corners, since both follow the devices' threshold. Both cases stay open in signoff/pending, as the rows timer_margin_slow_hot and timer_metastable_range_shortest_fast_cold. The next step is a starving bias that follows the comparator's integrating current, which changes the plan's rail-driven starving devices.
+The shortest timer slows with temperature more than the comparator's decision does. At ss and 1.62 V it fires 1448 ps after CKC at 125 C, where the flag edge of a 1 uV decision comes at 1542 ps, so the margin is 0.66 tau where 3 are needed. At ff and 1.98 V it fires 637 ps after CKC at -40 C, before the flag edge of a 4.7 LSB decision, where the metastable range may be half an LSB. From -40 C to 125 C the timer gets 7% slower at ss and 1.62 V and 19% slower at ff and 1.98 V, while the window of delays that meets both limits gets 3% faster and 8% slower there. Attempts, from the timer cell bench at each corner on variants of the extracted netlist, each scaled to its best delay against the windows of tt, slow, fast and both crossed cases from the loop bench, with the loop's delay taken as 1.5% above the cell bench's: the LVT logic that is signed off (misses a window by about 65 ps); an SVT threshold inverter and foot switch (69 ps); SVT starving devices, with and without the SVT threshold (74 to 83 ps); a ramp threshold led by its PMOS, which sets the ramp's swing by the PMOS threshold as the comparator's integration does (69 to 92 ps); and the timer before this change (49 ps, and it misses tt, slow and fast by its own delay). Each change that lowers the timer's temperature coefficient widens its spread between the slow and fast corners, since both follow the devices' threshold. Both cases stay open in signoff/pending, as the rows timer_margin_slow_hot and timer_metastable_range_shortest_fast_cold. The next step is a starving bias that follows the comparator's integrating current, which changes the plan's rail-driven starving devices.
 
 ## Mismatch samples of two decks drew the same values
 
-A first cut of the loop bench split its twelve mismatch samples between two decks and gave each deck a seed of its own. The header of every run already sets a seed, and ngspice keeps the first one it reads, so both decks drew the same six samples twice. Each kind of sample now has one deck with all twelve.
+A first cut of the loop bench split its twelve mismatch samples between two decks and gave each deck a seed of its own after the model header. The header of every run already sets a seed, and ngspice keeps the first one it reads, so both decks drew the same six samples twice. Each deck of samples now sets its seed ahead of the header, from the header's own seed plus the deck's number, so `signoff sim --seed` still draws anew.
