@@ -173,8 +173,9 @@ MISMATCH = """
 """
 SEED_LINE = "* seed of this deck\n.option seed={seed}\n"
 
-# Decision samples in each deck, since every sample holds about 300 MOS
-DECISIONS_PER_DECK = 6
+# Loops in each deck, since every fit loop or decision sample holds about 300 MOS
+LOOPS_PER_DECK = 4
+DECISIONS_PER_DECK = 3
 
 
 def say(text):
@@ -384,8 +385,9 @@ def spread_of(values):
 class Bench:
     """The decks of one corner, run one after another.
 
-    The kit's models take about 1 MB a MOS in ngspice, so no deck holds more than about 2,400
-    MOS, and the bench never runs two at once.
+    The kit's models take about 1 MB a MOS in ngspice, so no deck holds more than about 1,200
+    MOS, and the bench never runs two at once: the sine records' chunks beside it take about
+    0.9 GB each.
     """
 
     def __init__(self, folder, header, netlist, vdd):
@@ -492,8 +494,11 @@ def main():
         valid_high = large["valid_fall"] - large["valid"]
         say(f"held loops at TSEL {' and '.join(SETTINGS)}, VALID high {valid_high * 1e12:.0f} ps")
         held = bench.loops([(LARGE_INPUT, setting, valid_high) for setting in SETTINGS], "held", HOLD_TRAN)
-        say(f"{len(FIT)} loops deciding 0.2 to 3.2 mV each way")
-        fit = bench.loops([(volts, None, None) for volts in FIT], "fit")
+        fit = []
+        for part in range(len(FIT) // LOOPS_PER_DECK):
+            inputs = FIT[part * LOOPS_PER_DECK:(part + 1) * LOOPS_PER_DECK]
+            say(f"{len(inputs)} loops deciding {', '.join(f'{volts * 1e3:+.3g}' for volts in inputs)} mV")
+            fit += bench.loops([(volts, None, None) for volts in inputs], f"fit{part}")
         seed = header_seed(bench.header)
         falls = []
         for part in range(SAMPLES // DECISIONS_PER_DECK):

@@ -134,7 +134,7 @@ kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/cha
 | flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | 0.5 at tt, 0.4 at slow |
 | nearthr | benches/nearthr.py (benches/longer/sar8_nearthr.toml, outside CI) | TSEL 00: searches onto the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6 and by the decision time's distance to the threshold; TSEL 10: onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | 140 at tt (run M, wall minutes) |
 
-The CPU column comes from scripts/cpu_watch.py, which .ci/run starts beside the sign-off: it reads the CPU time of every ngspice process from /proc and adds up the runs of each bench at each corner, and .ci/run prints the table. In run R up to 26 ngspice runs shared the 8 cores (the load average reached 26 in run U too), and the same decks took about a quarter less CPU on a machine with free cores (22.5 core-minutes for sine at tt in run T). No single ngspice run took more than 10.5 core-minutes (the sine chunks and convert at slow).
+The CPU column comes from scripts/cpu_watch.py, which .ci/run starts beside the sign-off: it reads the CPU time of every ngspice process from /proc and adds up the runs of each bench at each corner, and .ci/run prints the table. In run R up to 26 ngspice runs shared the 8 cores (the load average reached 26 in run U too), and the same decks took about a quarter less CPU on a machine with free cores (22.5 core-minutes for sine at tt in run T). No single ngspice run took more than 10.5 core-minutes (the sine chunks and convert at slow). `.ci/run` runs the converter's sign-off five jobs at a time (`-j 5`): each sine record runs four chunks of about 0.9 GB, and with eight jobs the two sine benches at three corners, convert and the timer margin bench filled the machine's 24 GB.
 
 The plan's CI budget against run U, in core-minutes over tt, slow and fast, with the crossed cases' rows in their benches:
 

@@ -142,8 +142,13 @@ At TSEL 00 the convert bench flagged all 17 code centres, in cycles 3 to 7, and 
 
 ## Shortest timer against the flag edge at the crossed temperatures
 
-The shortest timer slows with temperature more than the comparator's decision does. At ss and 1.62 V it fires 1448 ps after CKC at 125 C, where the flag edge of a 1 uV decision comes at 1542 ps, so the margin is 0.66 tau where 3 are needed. At ff and 1.98 V it fires 637 ps after CKC at -40 C, before the flag edge of a 4.7 LSB decision, where the metastable range may be half an LSB. From -40 C to 125 C the timer gets 7% slower at ss and 1.62 V and 19% slower at ff and 1.98 V, while the window of delays that meets both limits gets 3% faster and 8% slower there. Attempts, from the timer cell bench at each corner on variants of the extracted netlist, each scaled to its best delay against the windows of tt, slow, fast and both crossed cases from the loop bench, with the loop's delay taken as 1.5% above the cell bench's: the LVT logic that is signed off (misses a window by about 65 ps); an SVT threshold inverter and foot switch (69 ps); SVT starving devices, with and without the SVT threshold (74 to 83 ps); a ramp threshold led by its PMOS, which sets the ramp's swing by the PMOS threshold as the comparator's integration does (69 to 92 ps); and the timer before this change (49 ps, and it misses tt, slow and fast by its own delay). Each change that lowers the timer's temperature coefficient widens its spread between the slow and fast corners, since both follow the devices' threshold. Both cases stay open in signoff/pending, as the rows timer_margin_slow_hot and timer_metastable_range_shortest_fast_cold. The next step is a starving bias that follows the comparator's integrating current, which changes the plan's rail-driven starving devices.
+The shortest timer slows with temperature more than the comparator's decision does. At ss and 1.62 V it fires 1448 ps after CKC at 125 C, where the flag edge of a 1 uV decision comes at 1542 ps, so the margin is 0.66 tau where 3 are needed. At ff and 1.98 V it fires 637 ps after CKC at -40 C, before the flag edge of a 4.7 LSB decision, where the metastable range may be half an LSB. From -40 C to 125 C the timer gets 7% slower at ss and 1.62 V and 19% slower at ff and 1.98 V, while the window of delays that meets both limits gets 3% faster and 8% slower there. Attempts, from the timer cell bench at each corner on variants of the extracted netlist, each scaled to its best delay against the windows of tt, slow, fast and both crossed cases from the loop bench, with the loop's delay taken as 1.5% above the cell bench's: the LVT logic that is signed off (misses a window by about 65 ps); an SVT threshold inverter and foot switch (69 ps); SVT starving devices, with and without the SVT threshold (74 to 83 ps); a ramp threshold led by its PMOS, which sets the ramp's swing by the PMOS threshold as the comparator's integration does (69 to 92 ps); and the timer before this change (49 ps, and it misses tt, slow and fast by its own delay). Each change that lowers the timer's temperature coefficient widens its spread between the slow and fast corners, since both follow the devices' threshold. At tt the same bench gives a metastable range of 1.03 LSB at -40 C and a margin of 3.8 tau at 125 C, so the cold end of the range misses at the typical process too. Both cases stay open in signoff/pending, as the rows timer_margin_slow_hot and timer_metastable_range_shortest_fast_cold. The next step is a starving bias that follows the comparator's integrating current, which changes the plan's rail-driven starving devices.
 
 ## Mismatch samples of two decks drew the same values
 
 A first cut of the loop bench split its twelve mismatch samples between two decks and gave each deck a seed of its own after the model header. The header of every run already sets a seed, and ngspice keeps the first one it reads, so both decks drew the same six samples twice. Each deck of samples now sets its seed ahead of the header, from the header's own seed plus the deck's number, so `signoff sim --seed` still draws anew.
+
+## Sign-off filled the memory
+
+A clean-clone run of `.ci/run` reached 23.9 GB of the machine's 24 GB 12 minutes in, with 27 ngspice runs at once: the 24 chunks of the two sine benches at three corners (about 0.9 GB each), both convert runs and the timer margin bench. The kit's models take about 1 MB a MOS in ngspice, and the timer margin bench's next deck held 2,400 MOS, so the run was stopped before the kernel stopped a simulation. The timer margin bench now holds at most about 1,200 MOS in a deck, and `.ci/run` runs the converter's sign-off five jobs at a time.
+
