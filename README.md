@@ -19,35 +19,35 @@ Every figure below comes from the transistor netlists at the corners of the spec
 
 | Row | Limit | tt | slow | fast | Netlist | Run |
 |---|---|---|---|---|---|---|
-| function_tt, function: worst code error of 17 DC levels at TSEL 10 | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | V (R the same) |
-| flagged conversions of the 17 DC levels at TSEL 10 (no limit) | | 0 | 0 | 0 | drawn core extracted | V |
-| function_tsel00: largest distance of a TSEL 00 code from its TSEL 10 code | 1 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | V |
-| flagged conversions of the 17 DC levels at TSEL 00 (no limit) | | 0 | 0 | 4, each corrected to 1 LSB above its TSEL 10 code or to it | drawn core extracted | V |
-| startup: wrong codes after four starts | 0 | 0 | 0 | 0 | drawn core extracted | R (P the same) |
+| function_tt, function: worst code error of 17 DC levels at TSEL 10 | 1 LSB at tt, 2 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | W (V and R the same) |
+| flagged conversions of the 17 DC levels at TSEL 10 (no limit) | | 0 | 0 | 0 | drawn core extracted | W |
+| function_tsel00: largest distance of a TSEL 00 code from its TSEL 10 code | 1 LSB | 0 LSB | 0 LSB | 1 LSB | drawn core extracted | W (V the same) |
+| flagged conversions of the 17 DC levels at TSEL 00 (no limit) | | 0 | 0 | 4, each corrected to 1 LSB above its TSEL 10 code or to it | drawn core extracted | W |
+| startup: wrong codes after four starts | 0 | 0 | 0 | 0 | drawn core extracted | W (R the same) |
 | near_threshold_bracket, near_threshold_flag, near_threshold_error | 1 uV, 0, 1 LSB | 0.89 uV, 0, 1 LSB, but a tighter repeat moved a decision (pending) | a tighter repeat moved a decision (pending) | not run | timer and flag latch extracted | M |
-| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.09 dB | 47.92 dB | 48.37 dB | drawn core extracted | R |
+| sndr_tt, sndr: 64 coherent conversions, 16 MS/s, -1 dBFS at 7.75 MHz | 45 dB at tt, 41 dB | 51.09 dB | 47.92 dB | 48.73 dB | drawn core extracted | W |
 | SNDR of an ideal 8-bit quantizer on the same 64 sample instants and amplitude (no limit) | | 48.47 dB at 16 MS/s, 48.54 dB at 24 MS/s | the same | the same | none, arithmetic on the sampled inputs | R |
-| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 411.1 uW | 322.0 uW (no limit) | 645.3 uW (no limit) | drawn core extracted | R |
-| flagged fraction of the 64 sine conversions, 16 and 24 MS/s (no limit) | | 0 | 0 | 0 | drawn core extracted | R |
-| sndr_24msps (stretch) | 41 dB | 48.52 dB | 47.63 dB | 49.59 dB | drawn core extracted | R |
-| timer_margin: smaller margin of the shortest timer to the flag edge of a 64 LSB and a 1 uV decision, 3 sigma mismatch of the four cells taken off | 3 tau | 4.96 tau | 3.90 tau | 5.66 tau | comparator, clock generator, timer, flag latch extracted | V |
-| timer_metastable_range_shortest: input whose flag edge comes with the shortest timer, 3 sigma early | 1/2 LSB | 0.26 LSB | 0.16 LSB | 0.26 LSB | comparator, clock generator, timer, flag latch extracted | V |
-| timer_metastable_range: input whose flag edge comes with the nominal timer | 1/16 LSB | 9.1e-05 LSB | 1.3e-05 LSB | 7.3e-04 LSB | comparator, clock generator, timer, flag latch extracted | V |
-| timer_margin_slow_hot: timer_margin at ss, 1.62 V and 125 C | 3 tau | | 0.66 tau at 125 C, missed (pending) | | comparator, clock generator, timer, flag latch extracted | V |
-| timer_metastable_range_shortest_fast_cold: at ff, 1.98 V and -40 C | 1/2 LSB | | | 4.7 LSB at -40 C, missed (pending) | comparator, clock generator, timer, flag latch extracted | V |
+| power: supply and references at 16 MS/s, back end left out | 500 uW at tt | 421.7 uW | 329.4 uW (no limit) | 659.4 uW (no limit) | drawn core extracted | W |
+| flagged fraction of the 64 sine conversions, 16 and 24 MS/s (no limit) | | 0 | 0, 16 MS/s only | 0 | drawn core extracted | W |
+| sndr_24msps (stretch) | 41 dB | 48.82 dB | not measured: the chunks held sample 17 589 uV apart, beyond 1/16 LSB | 49.59 dB | drawn core extracted | W |
+| timer_margin: smaller margin of the shortest timer to the flag edge of a 64 LSB and a 1 uV decision, 3 sigma mismatch of the four cells taken off | 3 tau | 5.22 tau | 4.15 tau | 5.83 tau | comparator, clock generator, timer, flag latch extracted | W |
+| timer_metastable_range_shortest: input whose flag edge comes with the shortest timer, 3 sigma early | 1/2 LSB | 0.20 LSB | 0.13 LSB | 0.22 LSB | comparator, clock generator, timer, flag latch extracted | W |
+| timer_metastable_range: input whose flag edge comes with the nominal timer | 1/16 LSB | 9.1e-05 LSB | 1.3e-05 LSB | 7.3e-04 LSB | comparator, clock generator, timer, flag latch extracted | W |
+| timer_margin_slow_hot: timer_margin at ss, 1.62 V and 125 C | 3 tau | | 1.03 tau at 125 C, missed (pending) | | comparator, clock generator, timer, flag latch extracted | W |
+| timer_metastable_range_shortest_fast_cold: at ff, 1.98 V and -40 C | 1/2 LSB | | | 4.0 LSB at -40 C, missed (pending) | comparator, clock generator, timer, flag latch extracted | W |
 | offset: sigma of 30 mismatch samples | 4 mV | 3.22 mV (R, K and P), 3.22 mV (L) | | | R, K and P: comparator extracted, with the CDAC's schematic as its load, which is why signoff's table marks the run as schematic; L: comparator schematic, with the bisection of before run R, on the same 19.5 uV grid | R, L |
-| cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.040 LSB (0.045 in P) | | | schematic CDAC | R |
-| window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | clock generator, timer, flag latch extracted | R |
-| window_close_fast_cold: window_close at ff, 1.98 V and -40 C | 0 | | | 0 at -40 C | clock generator, timer, flag latch extracted | U |
+| cdac_dnl: worst DNL of 30 mismatch samples | 0.5 LSB | 0.040 LSB (0.045 in P) | | | schematic CDAC | W (R the same) |
+| window_close: changes between CLK rise and RSTL | 0 | 0 | 0 | 0 | clock generator, timer, flag latch extracted | W |
+| window_close_fast_cold: window_close at ff, 1.98 V and -40 C | 0 | | | 0 at -40 C | clock generator, timer, flag latch extracted | W |
 | logic_reset, reset_release: unknown bits, wrong reads | 0 | 0, 0 | | | Icarus | R |
 
-The drawn cells, each signed off in its own configuration with DRC in the kit's KLayout deck and in Magic's full rules, an LVS match and its row (run R; runs K, N and P gave the same figures, apart from the clock generator's row in K, before its bench took the drawn comparator's reset times):
+The drawn cells, each signed off in its own configuration with DRC in the kit's KLayout deck and in Magic's full rules, an LVS match and its row (run W; the comparator's and flag latch's rows are those of runs K, N, P and R, and the clock generator's and timer's rows changed with the timer and the clock generator's new stand-in comparator):
 
 | Cell | Row | Limit | tt | slow | fast | Area |
 |---|---|---|---|---|---|---|
 | sar_comparator | decision_1lsb: later of the +1 LSB and -1 LSB decisions | 1000 ps | 701 ps | 969 ps | 588 ps | 488 um2 |
-| sar_clkgen | last_cycle_margin: DONE to CLK rise with every decision as slow as the shortest timer | at least 0 | 27.1 ns (N, P) | 16.8 ns (N, P) | 31.4 ns (N, P) | 841 um2 |
-| sar_timer | delay_tsel10: CKC to TOUT at TSEL 10 | 780 to 3500 ps | 1105 ps (V) | 1647 ps (V) | 904 ps (V) | 176 um2 |
+| sar_clkgen | last_cycle_margin: DONE to CLK rise with every decision as late as the nominal timer allows | at least 0 | 24.1 ns (W) | 12.0 ns (W) | 28.9 ns (W) | 841 um2 |
+| sar_timer | delay_tsel10: CKC to TOUT at TSEL 10 | 780 to 3500 ps | 1105 ps (W) | 1647 ps (W) | 904 ps (W) | 176 um2 |
 | sar_flaglatch | shortest_pulse: shortest overlap that sets F | 100 ps | 52.6 ps | 70.6 ps | 44.0 ps | 30 um2 |
 | sar_flaglatch | shortest_pulse_slow_hot: the same at ss, 1.62 V and 125 C (run U) | 100 ps | | 78.5 ps at 125 C | | |
 
@@ -60,6 +60,7 @@ Runs:
 - U: a clean-clone run of `.ci/run` at commit 30b8da7 with an empty HOME, 38 minutes on 8 cores and 294.8 core-minutes of ngspice, exit 0, with 257 tests passed: signoff/sar8.toml ended SIGNOFF OPEN with only the rows of signoff/pending open, and the four drawn cells' configurations SIGNOFF PASS. Every figure of run R came out the same, and the rows of three crossed cases (doc/corners.md) were added. The commits after it change documents, comments, and the CPU watch's grouping of a row's own temperature apart from its corner, with `make test` passed on a fresh clone.
 - S: `python3 benches/char/levers.py` by hand at fast and slow on the convert deck that `signoff sim signoff/sar8.toml convert` writes, cut to six conversions, each variant on one core beside the reference with every step under 5 ps. The design failures note "Step guard longer than it claimed" gives its figures.
 - T: development runs of `signoff sim signoff/sar8.toml sine --corner C` and of `python3 benches/sine.py` with `--chunks 1` in a signoff environment, at tt and slow with the step guard of run R: the chunked and the single 64-point records gave the same 64 codes and SNDR at both corners (51.09 and 47.92 dB), in 22.5 against 22.0 core-minutes at tt.
+- W: a clean-clone run of `.ci/run` at commit 3b8a1dd with an empty HOME, 43 minutes on 8 cores, shared with up to three near-threshold development runs, and 227.9 core-minutes of the sign-off's ngspice runs (the CPU watch's total of 320.7 also counts 92.8 of those development runs), exit 0, with 298 tests passed: signoff/sar8.toml ended SIGNOFF OPEN with only the rows of signoff/pending open, and the four drawn cells' configurations SIGNOFF PASS. The stretch row sndr_24msps was not measured at slow, where the 24 MS/s record's chunks held sample 17 589 uV apart (the design failures note "24 MS/s chunks apart at slow"). An earlier run of the same sign-off was stopped 12 minutes in at 23.9 GB of memory (the note "Sign-off filled the memory").
 - V: development runs at commit 1efee10's netlists: `signoff sim signoff/sar8.toml timer_margin` (tt, slow, fast, slow at 125 C and fast at -40 C, 5 minutes on 5 cores, 19 core-minutes) and `signoff sim signoff/sar8.toml convert` (tt, slow and fast, 28 core-minutes), on 8 cores shared with other runs, and `signoff run signoff/sar_timer.toml`, which passed.
 - N: runs with the step guard at commit aa98c1c: `signoff sim signoff/sar8.toml BENCH --corner C -j 1` for startup and sine at each corner, and the convert deck of run K with the step guard included, run by hand with ngspice at each corner; one core a run, five to nine runs at a time on 8 cores; and `signoff run signoff/sar_clkgen.toml` with the bench of commit 6acdde3, where benches/clkgen_cell.sp took the reset times of the drawn comparator (570, 902 and 437 ps from CKC falling to VALID falling, against 534, 816 and 424 ps for its schematic), which passed.
 
@@ -117,42 +118,42 @@ kref is 1 + Cp/Ctot at typical. The CDAC alone gives Cp/Ctot = 1.9% (benches/cha
 
 ## Benches
 
-| Bench | File | What it runs | Core-minutes at tt and at the slowest corner (run U) |
+| Bench | File | What it runs | Core-minutes at tt and at the slowest corner (run W) |
 |---|---|---|---|
-| convert | benches/convert.py, benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, converted at TSEL 10 and at TSEL 00 in two runs side by side; each conversion's code, raw code and flagged cycles, and the largest distance of a TSEL 00 code from its TSEL 10 code | 7.7 at tt, 9.6 at slow |
-| startup | benches/startup.py | Four runs of three conversions after three reset reads once RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N; two decks at a time | 11.1 at tt, 12.2 at slow |
-| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows, run as four chunks side by side; SNDR, the ideal quantizer's SNDR, power and flagged fraction | 31.3 at tt, 42.0 at slow |
-| sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | 32.5 at tt, 38.9 at slow |
-| timer_margin | benches/timer_margin.py | Loops of the comparator and clock generator, whose CKC drives the comparator, the timer and seven flag latches: 1 LSB and 64 LSB at TSEL 00, and eight inputs of 0.2 to 3.2 mV of both signs for a fit of t = a - tau ln|v - threshold|, all read in cycle 6; held loops whose VALID rises in cycle 7 only, which time TSEL 00 and 10 after the loop's own precharge; a bisection of the flag latch's shortest setting overlap. Every margin and metastable range is taken against the flag edge, CKC fall less that overlap, and 12 seeded mismatch samples of the decision with its CKC fall, of the timer and of the flag latch give the 3 sigma spread taken off | 2.3 at tt, 2.1 at slow, 2.2 at slow and 125 C |
-| offset | benches/offset.sp | Comparator with both CDAC sides as its load, ten halvings of a 20 mV range onto a 19.5 uV grid, with the range moved by its width when the threshold lies beyond it; 30 mismatch samples at tt | 11.5 for the 30 samples |
-| cdac | benches/cdac.sp | Both CDAC sides, each group switched from VREFP to VREFN in turn, the charge summed over the time points, DNL from the weights; 30 mismatch samples at tt | 0.8 for the 30 samples |
-| closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 1.2 at tt, 1.1 at slow, 0.9 at fast and -40 C |
+| convert | benches/convert.py, benches/convert.sp | 17 DC levels at the centres of codes 8 + 15i in an order that crosses half the scale at every step, CLK high 10 ns, converted at TSEL 10 and at TSEL 00 in two runs side by side; each conversion's code, raw code and flagged cycles, and the largest distance of a TSEL 00 code from its TSEL 10 code | 10.7 at tt, 12.9 at slow, both settings |
+| startup | benches/startup.py | Four runs of three conversions after three reset reads once RST_N is released: a 1 us supply ramp from the zero state with CLK running; every flag and both rails of every bit latch set, with the SR latch one way; two state bits hot with CKC high, with the SR latch the other way; a ramp with CLK parked low through the release of RST_N; two decks at a time | 7.6 at tt, 8.3 at slow |
+| sine | benches/sine.py --rate 16e6 | .noise of the comparator's input stage read from its netlist, the coupling gain of the noise sources, then 64 coherent conversions of a -1 dBFS sine at 7.75 MHz, 16 MS/s, with seeded noise stepped inside the conversion windows, run as four chunks side by side; SNDR, the ideal quantizer's SNDR, power and flagged fraction | 22.7 at tt, 28.0 at slow |
+| sine24 | benches/sine.py --rate 24e6 | The same at 24 MS/s (11.6 MHz) | 22.7 at tt, 28.3 at slow |
+| timer_margin | benches/timer_margin.py | Loops of the comparator and clock generator, whose CKC drives the comparator, the timer and seven flag latches: 1 LSB and 64 LSB at TSEL 00, and eight inputs of 0.2 to 3.2 mV of both signs for a fit of t = a - tau ln|v - threshold|, all read in cycle 6; held loops whose VALID rises in cycle 7 only, which time TSEL 00 and 10 after the loop's own precharge; a bisection of the flag latch's shortest setting overlap. Every margin and metastable range is taken against the flag edge, CKC fall less that overlap, and 12 seeded mismatch samples of the decision with its CKC fall, of the timer and of the flag latch give the 3 sigma spread taken off | 3.3 at tt, 3.1 at slow, 2.4 at slow and 125 C, 3.4 at fast and -40 C |
+| offset | benches/offset.sp | Comparator with both CDAC sides as its load, ten halvings of a 20 mV range onto a 19.5 uV grid, with the range moved by its width when the threshold lies beyond it; 30 mismatch samples at tt | 6.8 for the 30 samples |
+| cdac | benches/cdac.sp | Both CDAC sides, each group switched from VREFP to VREFN in turn, the charge summed over the time points, DNL from the weights; 30 mismatch samples at tt | 0.7 for the 30 samples |
+| closewin | benches/closewin.sp | The clock generator, timer and latches with a stand-in comparator of transistor gates that hangs in cycle 3 as the window closes | 0.5 at tt, 0.5 at slow, 0.6 at fast and -40 C |
 | reset | tb/sar8_backend_reset_tb.sv | Icarus reset test of the back end: power-up in reset, release with CLK parked, reset while running, release next to an edge; DOUT and OVR are watched for X or Z at every change from the first assertion of reset | seconds |
-| comparator_cell | benches/comparator_cell.sp (signoff/sar_comparator.toml) | The drawn comparator alone deciding +-1 LSB and +-1 mV, each after a large decision of the other sign | 0.5 at tt, 0.4 at slow, 0.3 at slow and 125 C |
-| clkgen_cell | benches/clkgen_cell.sp (signoff/sar_clkgen.toml) | The drawn clock generator at 16 MS/s with a stand-in comparator that decides when a drawn timer at TSEL 10 fires, later than any unflagged decision: eight CKC pulses, DONE before CLK rises, no CKC after DONE, TOUT over CKC for at least 78.5 ps | 2.1 at tt, 2.1 at slow |
-| timer_cell | benches/timer_cell.sp (signoff/sar_timer.toml) | The drawn timer at its four TSEL settings after a 0.9 ns precharge, each within 1% of its delay after a 6 ns one, loaded by seven flag latches | 0.2 at tt, 0.1 at slow |
-| flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | 0.5 at tt, 0.4 at slow |
+| comparator_cell | benches/comparator_cell.sp (signoff/sar_comparator.toml) | The drawn comparator alone deciding +-1 LSB and +-1 mV, each after a large decision of the other sign | 0.2 at tt, 0.2 at slow |
+| clkgen_cell | benches/clkgen_cell.sp (signoff/sar_clkgen.toml) | The drawn clock generator at 16 MS/s with a stand-in comparator that decides when a drawn timer at TSEL 10 fires, later than any unflagged decision: eight CKC pulses, DONE before CLK rises, no CKC after DONE, TOUT over CKC for at least 78.5 ps | 1.4 at tt, 1.8 at slow |
+| timer_cell | benches/timer_cell.sp (signoff/sar_timer.toml) | The drawn timer at its four TSEL settings after a 0.9 ns precharge, each within 1% of its delay after a 6 ns one, loaded by seven flag latches | 0.1 at tt, 0.1 at slow |
+| flaglatch | benches/flaglatch.sp (signoff/sar_flaglatch.toml) | The drawn flag latch alone: bisection of the shortest overlap of TOUT with CKC and S that still sets F, and RSTL clearing it | 0.3 at tt, 0.3 at slow |
 | nearthr | benches/nearthr.py (benches/longer/sar8_nearthr.toml, outside CI) | TSEL 00: searches onto the mid-scale and quarter-scale thresholds to under 1 uV, steered by the raw decision of bit latch 7 or 6 and by the decision time's distance to the threshold; TSEL 10: onto the edge of flag 7. Every step runs the final deck (back end included) through the first conversion and stops after the cycle under test of the second sample, which DOUT shows. Then a full conversion on each side of each bracket that saves the raw bit and flag, and both threshold pairs again with tolerances 100 times tighter; three runs at a time | 140 at tt (run M, wall minutes) |
 
-The CPU column comes from scripts/cpu_watch.py, which .ci/run starts beside the sign-off: it reads the CPU time of every ngspice process from /proc and adds up the runs of each bench at each corner, and .ci/run prints the table. In run R up to 26 ngspice runs shared the 8 cores (the load average reached 26 in run U too), and the same decks took about a quarter less CPU on a machine with free cores (22.5 core-minutes for sine at tt in run T). No single ngspice run took more than 10.5 core-minutes (the sine chunks and convert at slow). `.ci/run` runs the converter's sign-off five jobs at a time (`-j 5`): each sine record runs four chunks of about 0.9 GB, and with eight jobs the two sine benches at three corners, convert and the timer margin bench filled the machine's 24 GB.
+The CPU column comes from scripts/cpu_watch.py, which .ci/run starts beside the sign-off: it reads the CPU time of every ngspice process from /proc and adds up the runs of each bench at each corner, and .ci/run prints the table. In run R up to 26 ngspice runs shared the 8 cores (the load average reached 26 in run U too), and the same decks took about a quarter less CPU on a machine with free cores (22.5 core-minutes for sine at tt in run T). No single ngspice run of run W took more than 7.0 core-minutes (a sine chunk at slow). `.ci/run` runs the converter's sign-off five jobs at a time (`-j 5`): each sine record runs four chunks of about 0.9 GB, and with eight jobs the two sine benches at three corners, convert and the timer margin bench filled the machine's 24 GB.
 
-The plan's CI budget against run U, in core-minutes over tt, slow and fast, with the crossed cases' rows in their benches:
+The plan's CI budget against run W, in core-minutes over tt, slow and fast, with the crossed cases' rows in their benches:
 
-| Bench | Budget | Run U |
+| Bench | Budget | Run W |
 |---|---|---|
-| sine, chunks included | 95 | 102.5, over (82 in development runs with free cores) |
-| sine24 | 65 | 99.7, over |
-| convert, TSEL 10 | 30 | 24.0 |
-| startup | 35 | 33.9 |
-| timer_margin | 25 | 8.5 |
-| closewin | 25 | 4.2 |
-| offset, 30 samples | 45 | 11.5 |
-| cdac, 30 samples | 30 | 0.8 |
-| drawn cells' configurations | 15 | 8.7 |
-| planted faults | 20 | 1.0 |
-| Total of today's benches | 385 | 294.8 |
+| sine, chunks included | 95 | 71.0 |
+| sine24 | 65 | 68.8, over |
+| convert, TSEL 10 and TSEL 00 | 60 | 33.2 |
+| startup | 35 | 22.8 |
+| timer_margin, loop with the clock generator | 35 | 15.3 |
+| closewin | 25 | 2.1 |
+| offset, 30 samples | 45 | 6.8 |
+| cdac, 30 samples | 30 | 0.7 |
+| drawn cells' configurations | 15 | 6.8 |
+| planted faults | 20 | 0.6 |
+| Total of today's benches | 425 | 227.9 |
 
-The two sine benches stay over their budgets; the design failures note "Sine records over their CPU budget" gives the attempts and the next step.
+With five jobs at a time the chunks share the cores with fewer runs, and the 16 MS/s record came within its budget for the first time; the 24 MS/s one is 4 core-minutes over, and at slow it stopped at its overlap check (run W). The design failures note "Sine records over their CPU budget" gives the attempts and the next step.
 
 Every whole-converter bench includes benches/stepguard.inc. While CKC is high and VALID low, a gated digital oscillator there sets a breakpoint every 35 ps, and another breakpoint falls at each CKC edge, so that ngspice's step stays under about 19 ps (0.63 tau at fast) while the comparator decides; it touches no node of the circuit. It is armed by the first CLK rise after RST_N is released. The convert, startup and sine record decks write no waves, and so fail, unless the guard ticked at least 100 times (50 in a start-up deck). The whole-converter decks also take `.options bypass=1` and a 2 ns step limit; against a reference with every step under 5 ps (run S) they left every raw bit and flag of six conversions at fast and slow as the guard alone did, but VALID times move by up to 0.9 tau from the reference with or without them, against the 0.1 tau that accepting a lever asks, because the step that holds the CKC edge stays 100 to 210 ps long. This is open, and the design failures note says what was tried.
 

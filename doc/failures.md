@@ -152,3 +152,7 @@ A first cut of the loop bench split its twelve mismatch samples between two deck
 
 A clean-clone run of `.ci/run` reached 23.9 GB of the machine's 24 GB 12 minutes in, with 27 ngspice runs at once: the 24 chunks of the two sine benches at three corners (about 0.9 GB each), both convert runs and the timer margin bench. The kit's models take about 1 MB a MOS in ngspice, and the timer margin bench's next deck held 2,400 MOS, so the run was stopped before the kernel stopped a simulation. The timer margin bench now holds at most about 1,200 MOS in a deck, and `.ci/run` runs the converter's sign-off five jobs at a time.
 
+## 24 MS/s chunks apart at slow
+
+In the clean-clone sign-off (run W in the README) the 24 MS/s sine bench stopped at slow at its overlap check: the two chunks held sample 17 589 uV apart before its first decision, beyond the 390.6 uV (1/16 LSB) that the check allows, so the stretch row sndr_24msps was not measured there. The same check passed at tt and fast, and at slow in run U (113 uV at most). Between the two runs the top level got the estimated wire loads of the state lines, raw bits and flags, and the timer and its logic changed. The state lines' load may end a conversion at slow later in its 31.25 ns window, where it ended 1.9 ns before CLK rose in run N, but that was not measured. Not mended and not yet traced: the next step is to read both chunks' CKC and bottom-plate switching around sample 16 at slow, and whether the warm-up conversion of the second chunk ends before CLK rises.
+
