@@ -428,7 +428,7 @@ def timer_delays(held):
 def measure(loops, held, samples, pulse, pulse_spread):
     """Return the margin figures of the loops, held loops and flag latches."""
     # Decisions and flag edges of cycle 6
-    if any(loop["second"] is None or loop["second"]["ckc_fall"] is None for loop in loops):
+    if any(loop["second"] is None or None in (loop["second"]["valid"], loop["second"]["ckc_fall"]) for loop in loops):
         raise MeasurementError("a loop did not finish cycle 6")
     second = [loop["second"] for loop in loops]
     decisions = np.array([cycle["valid"] - cycle["ckc_rise"] for cycle in second])

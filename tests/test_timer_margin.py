@@ -146,3 +146,12 @@ def test_header_seed_known_and_missing(tmp_path):
         module.header_seed(str(header))
     with pytest.raises(MeasurementError):
         module.header_seed(str(tmp_path / "missing.spice"))
+
+
+def test_measure_refuses_an_unfinished_cycle():
+    print("timer_margin: a loop whose cycle 6 has no VALID fails")
+    module = bench()
+    decided = loops(module, 600e-12)
+    decided[3]["second"]["valid"] = None
+    with pytest.raises(MeasurementError, match="did not finish cycle 6"):
+        module.measure(decided, held(900e-12, 900e-12, 1.3e-9), ([700e-12] * 12, [900e-12] * 12), PULSE, [PULSE] * 12)
